@@ -1,0 +1,57 @@
+
+CORNER ?= tt
+MODE ?= fast
+CONFIG := signoff/dulbq.toml
+CORNERS := tt ss ff
+MODES := fast slow
+
+.PHONY: sim trim switches test tcltest signoff pending caps layout lvs model datasheet check-corner check-mode clean
+
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make: unknown CORNER '$(CORNER)', use one of: $(CORNERS)" >&2; exit 2;; esac
+
+check-mode:
+	@case " $(MODES) " in *" $(MODE) "*) ;; *) echo "make: unknown MODE '$(MODE)', use fast (wide, 4 MHz) or slow (narrow, 1 MHz)" >&2; exit 2;; esac
+
+NARROW = $(if $(filter slow,$(MODE)),1,0)
+
+# WHOLE FILTER ON THE CORNER TONE
+sim: check-corner check-mode
+	@echo "tone bench, corner $(CORNER), mode $(MODE) (narrow=$(NARROW)): schematic, every block as transistors"
+	signoff sim $(CONFIG) tone --corner $(CORNER) --at narrow=$(NARROW)
+
+# BIAS TRIM SEARCH
+trim: check-corner
+	@echo "trim search, corner $(CORNER): schematic bias with op-amp loads"
+	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+# SWITCH ON-RESISTANCE SWEEP
+switches:
+	tclsh benches/switches.tcl
+
+# CAPACITOR ARRAYS
+caps:
+	tclsh cells/caps.tcl
+
+# TESTS
+test: tcltest signoff pending
+
+tcltest:
+	tclsh tests/all.tcl
+
+signoff:
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+layout lvs model datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+clean:
+	rm -rf build

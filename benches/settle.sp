@@ -1,0 +1,62 @@
+* dulbq settle bench: first integrator, 0.4 V output step, integrating phase held 1 us
+.include cells/dulbq.spice
+.include cells/caps_units.spice
+
+.param vdd=1.8
+.param fs=4e6
+.param vcm=0.6
+.param step=0.4
+.param preroll=24
+.param hold=1u
+.param tstep={(preroll+0.5)/fs}
+.param tphase={(preroll+1)/fs}
+.param tstop={tphase+hold+30n}
+
+* Input and feedback levels follow the capacitor ratios. Before the step the damped integrator
+* rests at vcm - step; the step then moves it exactly to vcm in one phase.
+.param rest_level={-step*units_cd/(units_ca+units_cb)}
+.param step_level={step*units_ci1/(units_ca+units_cb)}
+
+* SUPPLIES AND REFERENCES
+Vdd vdd 0 {vdd}
+Vcm vcm_src 0 {vcm}
+Rcm vcm_src vcm 50
+
+* CLOCK: preroll periods, then phase 1 held for the hold time
+Vclk_run clk_mid 0 pulse(0 {vdd} 0 1n 1n {0.5/fs-1n} {1/fs} {preroll+1})
+Vclk_hold clk_src clk_mid pulse(0 {vdd} {tphase} 1n 1n {hold} {2*hold+1u} 1)
+Rclk clk_src clk 50
+
+* MODE AND RESET TRIM CODE 1000
+Rnarrow narrow 0 1k
+Vtrim3 trim3_src 0 {vdd}
+Rtrim3 trim3_src trim3 1k
+Rtrim2 trim2 0 1k
+Rtrim1 trim1 0 1k
+Rtrim0 trim0 0 1k
+
+* INPUT AND FEEDBACK STEPS
+* The feedback source stands in for integrator 2's output.
+Vin_src vin_src 0 pwl(0 {vcm+rest_level} {tstep} {vcm+rest_level} {tstep+1n} {vcm+step_level})
+Rin vin_src vin 1k
+Vfb_src fb_src 0 pwl(0 {vcm-rest_level} {tstep} {vcm-rest_level} {tstep+1n} {vcm-step_level})
+Rfb fb_src fb 200
+
+* FIRST INTEGRATOR, LOADED BY THE SECOND
+Xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clkgen
+Xbias vdd 0 narrow trim3 trim2 trim1 trim0 ib1 ib2 bias
+Xint1 vdd 0 vin fb v1 vcm p1 p1b p2 p2b p1e p2e ib1 dulbq_int1
+Xint2 vdd 0 v1 v2 vcm p1 p1b p2 p2b p1e p2e ib2 dulbq_int2
+Cload v2 0 1p
+
+.ic v(v1)=0.2 v(v2)=0.6
+.tran 0.2n {tstop}
+.control
+set num_threads=1
+save v(v1) v(p1)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt v(v1) v(p1)
+.endc
+.end

@@ -1,0 +1,61 @@
+# Start-up bench: bias and both op-amps, all nodes at 0 V, supply ramped from 0 V in 10 us.
+# The trim code is the one the trim search picks for this process at 27 C and 1.8 V.
+source [file join [file dirname [info script]] bias_runs.tcl]
+
+set supply $env(SIGNOFF_VDD)
+set narrow $env(SIGNOFF_NARROW)
+set target [expr {$narrow ? 2.5e-6 : 10e-6}]
+set ramp 10e-6
+set stop 40e-6
+set code [bias::search_code]
+
+# DECK
+set deck "* bias start-up, code $code, $supply V, $env(SIGNOFF_TEMP) C, narrow $narrow\n[bias::header]\n"
+append deck ".include $env(SIGNOFF_NETLIST)\n.temp $env(SIGNOFF_TEMP)\n"
+append deck "Vdd vdd 0 pwl(0 0 $ramp $supply)\n"
+append deck "Vnarrow narrow_src 0 pwl(0 0 $ramp [expr {$narrow * $supply}])\nRnarrow narrow_src narrow 1k\n"
+for {set bit 3} {$bit >= 0} {incr bit -1} {
+    set level [expr {($code >> $bit) & 1 ? $supply : 0}]
+    append deck "Vt$bit t${bit}_src 0 pwl(0 0 $ramp $level)\nRt$bit t${bit}_src t$bit 1k\n"
+}
+append deck {
+Xbias vdd 0 narrow t3 t2 t1 t0 s1 s2 bias
+Vout1 a1 s1 0
+Vout2 a2 s2 0
+Xamp1 vdd 0 0 0 o1 a1 opamp
+Xamp2 vdd 0 0 0 o2 a2 opamp
+Co1 o1 0 1p
+Co2 o2 0 1p
+}
+append deck ".tran 5n $stop 0 20n uic\n.control\nset num_threads=1\nsave i(vout1) i(vout2)\nrun\n"
+append deck "set wr_singlescale\nset wr_vecnames\nwrdata startup.txt -i(vout1) -i(vout2)\n.endc\n.end\n"
+
+set old [pwd]
+cd $env(SIGNOFF_DIR)
+bias::run startup $deck
+cd $old
+
+# MEASURE
+set data [wave::read [file join $env(SIGNOFF_DIR) startup.txt]]
+set times [wave::column $data time]
+set start 0.0
+set failed 0
+foreach name {-i(vout1) -i(vout2)} {
+    set values [wave::column $data $name]
+    set final [lindex $values end]
+    if {abs($final / $target - 1.0) > 0.30} {
+        puts [format "%s ends at %.3g A, outside 30%% of %.3g A" $name $final $target]
+        set failed 1
+    }
+    set last $ramp
+    foreach t $times v $values {
+        if {$t > $ramp && abs($v - $final) > 0.02 * abs($final)} {set last $t}
+    }
+    set start [expr {max($start, $last - $ramp)}]
+}
+puts [format "code = %d" $code]
+if {$failed} {
+    puts "t_start_us = 1000"
+} else {
+    puts [format "t_start_us = %.3f" [expr {$start * 1e6}]]
+}

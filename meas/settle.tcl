@@ -1,0 +1,49 @@
+source [file join [file dirname [info script]] wave.tcl]
+
+namespace eval settle {}
+
+# Settling of out in the last phase-1 pulse of the record. The phase must start from rest
+# and move out by step within tolerance (a fraction of step), else the figure is refused.
+# Returns {settle_time step}.
+proc settle::measure {data out clock vdd step {band 1e-3} {tolerance 0.02}} {
+    set times [wave::column $data time]
+    set values [wave::column $data $out]
+    set phase [wave::column $data $clock]
+    set level [expr {$vdd / 2.0}]
+    set starts [wave::crossings $times $phase $level rise]
+    set ends [wave::crossings $times $phase $level fall]
+    if {![llength $starts]} {error "settle: no integrating phase in the record"}
+    set start [lindex $starts end]
+    set end ""
+    foreach t $ends {
+        if {$t > $start} {set end $t; break}
+    }
+    if {$end eq ""} {error "settle: the integrating phase does not end inside the record"}
+
+    set initial [wave::value_at $times $values [expr {$start - 1e-9}]]
+    set final [wave::value_at $times $values [expr {$end - 2e-9}]]
+    set moved [expr {$final - $initial}]
+    puts [format "step_v = %.4f" $moved]
+    if {abs($moved - $step) > $tolerance * abs($step)} {
+        error [format "settle: the output moved %.4f V, not %.4f V within %.0f%%" $moved $step [expr {100 * $tolerance}]]
+    }
+
+    # last time outside the band before the end of the phase
+    set limit [expr {$band * abs($step)}]
+    set last $start
+    set previous_t $start
+    set previous_error [expr {abs($initial - $final)}]
+    foreach t $times v $values {
+        if {$t <= $start} continue
+        if {$t >= $end - 2e-9} break
+        set error_now [expr {abs($v - $final)}]
+        if {$error_now > $limit} {
+            set last $t
+        } elseif {$previous_error > $limit} {
+            set last [expr {$previous_t + ($previous_error - $limit) * ($t - $previous_t) / ($previous_error - $error_now)}]
+        }
+        set previous_t $t
+        set previous_error $error_now
+    }
+    return [list [expr {$last - $start}] $moved]
+}

@@ -1,0 +1,59 @@
+package require math::fourier
+source [file join [file dirname [info script]] wave.tcl]
+
+namespace eval tone {}
+
+# SAMPLING
+# The output is valid at the end of phase 2: take it just before each falling edge of p2.
+# Returns the sample times, the last count of them.
+proc tone::sample_times {data clock vdd count {lead 1e-9}} {
+    set times [wave::column $data time]
+    set edges [wave::crossings $times [wave::column $data $clock] [expr {$vdd / 2.0}] fall]
+    if {[llength $edges] < $count + 1} {
+        error "tone: the record holds [llength $edges] ends of phase 2, $count are needed"
+    }
+    set edges [lrange $edges end-[expr {$count - 1}] end]
+    set period [expr {([lindex $edges end] - [lindex $edges 0]) / ($count - 1)}]
+    for {set i 1} {$i < $count} {incr i} {
+        set step [expr {[lindex $edges $i] - [lindex $edges [expr {$i - 1}]]}]
+        if {abs($step / $period - 1.0) > 0.01} {
+            error "tone: phase 2 ends are not evenly spaced ($step s against $period s)"
+        }
+    }
+    set result {}
+    foreach edge $edges {lappend result [expr {$edge - $lead}]}
+    return $result
+}
+
+proc tone::samples {data name times} {
+    set t [wave::column $data time]
+    set v [wave::column $data $name]
+    set result {}
+    foreach sample $times {lappend result [wave::value_at $t $v $sample]}
+    return $result
+}
+
+# SPECTRUM
+# Amplitude and phase (radians, cosine reference) of DFT bin k of a record of whole periods.
+proc tone::bin {samples k} {
+    set n [llength $samples]
+    if {$k <= 0 || 2 * $k >= $n} {
+        error "tone: bin $k does not fit a record of $n samples"
+    }
+    lassign [lindex [math::fourier::dft $samples] $k] re im
+    return [list [expr {2.0 * hypot($re, $im) / $n}] [expr {atan2($im, $re)}]]
+}
+
+# Gain in dB of out against source at each bin, over the last count samples.
+proc tone::gains_db {data clock vdd source out count bins} {
+    set times [sample_times $data $clock $vdd $count]
+    set input [samples $data $source $times]
+    set output [samples $data $out $times]
+    set result {}
+    foreach k $bins {
+        set reference [lindex [bin $input $k] 0]
+        if {$reference <= 0.0} {error "tone: no source tone in bin $k"}
+        lappend result [expr {20.0 * log10([lindex [bin $output $k] 0] / $reference)}]
+    }
+    return $result
+}

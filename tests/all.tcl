@@ -1,0 +1,14 @@
+package require tcltest
+
+set passed 0
+set failed 0
+proc tcltest::cleanupTestsHook {} {
+    variable numTests
+    set ::passed $numTests(Passed)
+    set ::failed $numTests(Failed)
+}
+
+tcltest::configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
+tcltest::runAllTests
+puts "tcltest: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

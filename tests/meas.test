@@ -1,0 +1,181 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas tone.tcl]
+source [file join $root meas settle.tcl]
+source [file join $root meas trim.tcl]
+set cases [file join $root tests cases]
+
+# HELPERS
+proc write_wave {path names rows} {
+    set out [open $path w]
+    puts $out [join $names " "]
+    foreach row $rows {puts $out [join $row " "]}
+    close $out
+}
+
+# The source is stored sparsely, so its linear interpolation reads about 0.001 dB off.
+# A clocked record: phase 2 is high in the second half of each period. The output holds
+# gain * source(end of phase 2) while phase 2 is high and falls back to 0.6 V in phase 1,
+# so a sample taken at the wrong edge of phase 2 reads a flat line.
+proc clocked_record {path gain phase} {
+    set pi [expr {acos(-1)}]
+    set period 250e-9
+    set tone [expr {1.0 / (20 * $period)}]
+    set rows {}
+    for {set k 0} {$k < 120} {incr k} {
+        set start [expr {$k * $period}]
+        set end [expr {$start + $period}]
+        set held [expr {0.6 + $gain * 0.25 * sin(2 * $pi * $tone * ($end - 1e-9) + $phase)}]
+        foreach {offset p2 out} [list 0 0 0.6 124e-9 0 0.6 126e-9 1.8 $held 249e-9 1.8 $held 249.9e-9 0 $held] {
+            set t [expr {$start + $offset}]
+            set source [expr {0.6 + 0.25 * sin(2 * $pi * $tone * $t)}]
+            lappend rows [list $t $source $out $p2]
+        }
+    }
+    write_wave $path {time v(vsrc) v(vout) v(xdut.p2)} $rows
+}
+
+# TONE
+test tone-bin-1 {amplitude and phase of a known sine} -body {
+    set pi [expr {acos(-1)}]
+    set samples {}
+    for {set n 0} {$n < 80} {incr n} {
+        lappend samples [expr {0.3 * cos(2 * $pi * 4 * $n / 80.0 + 0.7) + 0.6}]
+    }
+    lassign [tone::bin $samples 4] amplitude phase
+    list [format %.6f $amplitude] [format %.6f $phase]
+} -result {0.300000 0.700000}
+
+test tone-bin-2 {a negated sine turns the phase by pi} -body {
+    set pi [expr {acos(-1)}]
+    set samples {}
+    for {set n 0} {$n < 80} {incr n} {
+        lappend samples [expr {-0.3 * cos(2 * $pi * 4 * $n / 80.0 + 0.7)}]
+    }
+    format %.6f [lindex [tone::bin $samples 4] 1]
+} -result [format %.6f [expr {0.7 - acos(-1)}]]
+
+test tone-bin-3 {a bin beyond half the record is refused} -body {
+    tone::bin {1 2 3 4} 2
+} -returnCodes error -match glob -result {*does not fit*}
+
+test tone-gain-1 {half gain reads -6.02 dB at the end of phase 2} -setup {
+    set path [makeFile {} half.txt]
+    clocked_record $path 0.5 0.3
+} -body {
+    set gain [lindex [tone::gains_db [wave::read $path] v(xdut.p2) 1.8 v(vsrc) v(vout) 80 4] 0]
+    expr {abs($gain + 6.0206) < 0.005}
+} -result 1
+
+test tone-gain-2 {unity gain with a phase shift reads 0 dB} -setup {
+    set path [makeFile {} unity.txt]
+    clocked_record $path 1.0 -1.2
+} -body {
+    set gain [lindex [tone::gains_db [wave::read $path] v(xdut.p2) 1.8 v(vsrc) v(vout) 80 4] 0]
+    expr {abs($gain) < 0.005}
+} -result 1
+
+test tone-gain-3 {too short a record is refused} -setup {
+    set path [makeFile {} short.txt]
+    clocked_record $path 1.0 0.0
+} -body {
+    tone::gains_db [wave::read $path] v(xdut.p2) 1.8 v(vsrc) v(vout) 200 10
+} -returnCodes error -match glob -result {*200 are needed*}
+
+# WAVEFORM FILES
+test wave-read-1 {a missing file fails with its name} -body {
+    wave::read [file join $cases no_such_wave.txt]
+} -returnCodes error -match glob -result {*no waveform file*no_such_wave.txt*}
+
+test wave-read-2 {a non-number in a row fails} -body {
+    wave::read [file join $cases garbled_value.txt]
+} -returnCodes error -match glob -result {*is not a number*}
+
+test wave-read-3 {a short row fails} -body {
+    wave::read [file join $cases garbled_width.txt]
+} -returnCodes error -match glob -result {*fields, expected 3*}
+
+test wave-read-4 {a record without names fails} -body {
+    wave::read [file join $cases no_header.txt]
+} -returnCodes error -match glob -result {*no header*}
+
+test wave-read-5 {an empty file fails} -body {
+    wave::read [file join $cases empty.txt]
+} -returnCodes error -match glob -result {*too few*}
+
+test wave-read-6 {an absent vector is named} -body {
+    wave::column [wave::read [file join $cases step_good.txt]] v(vout)
+} -returnCodes error -match glob -result {*no vector 'v(vout)'*}
+
+# WORST OF
+test worst-1 {lowest in both orders} -body {
+    list [wave::lowest {3.5 -1.25 2}] [wave::lowest {2 -1.25 3.5}]
+} -result {-1.25 -1.25}
+
+test worst-2 {highest in both orders} -body {
+    list [wave::highest {3.5 -1.25 2}] [wave::highest {2 -1.25 3.5}]
+} -result {3.5 3.5}
+
+test worst-3 {largest magnitude keeps its sign, both orders} -body {
+    list [wave::largest_magnitude {0.2 -0.7 0.5}] [wave::largest_magnitude {0.5 -0.7 0.2}]
+} -result {-0.7 -0.7}
+
+test worst-4 {worst trim error over outputs and modes, both orders} -body {
+    list [trim::worst_error {1.02 0.95 1.01}] [trim::worst_error {1.01 0.95 1.02}]
+} -result {0.050000000000000044 0.050000000000000044}
+
+test worst-5 {an empty list fails} -body {
+    wave::highest {}
+} -returnCodes error -match glob -result {*no values*}
+
+# SETTLE
+source [file join $cases make_steps.tcl]
+
+test settle-1 {a 0.4 V step with 10 ns time constant settles to 0.1% in 70.3 ns} -body {
+    set data [wave::read [file join $cases step_good.txt]]
+    format %.1f [expr {1e9 * [lindex [settle::measure $data v(v1) v(p1) 1.8 0.4] 0]}]
+} -output "step_v = 0.4000\n" -result 70.3
+
+test settle-2 {a 0.126 V step is refused} -body {
+    settle::measure [wave::read [file join $cases step_small.txt]] v(v1) v(p1) 1.8 0.4
+} -output "step_v = 0.1260\n" -returnCodes error -match glob -result {*moved 0.1260 V, not 0.4000 V*}
+
+test settle-3 {a step of the wrong sign is refused} -setup {
+    set path [makeFile {} negative.txt]
+    write_step $path -0.4
+} -body {
+    settle::measure [wave::read $path] v(v1) v(p1) 1.8 0.4
+} -output "step_v = -0.4000\n" -returnCodes error -match glob -result {*moved -0.4000 V*}
+
+# TRIM SEARCH
+# Synthetic ladder: R = 1 + step * code, I = 1/R^2 (falling) or the mirror image (rising).
+# The target lies 0.9 of a step above code 5, so the nearest code is 6; a plain successive
+# approximation stops at 5.
+proc ladder_ratios {direction target_code code} {
+    set step 0.022
+    set index [expr {$direction eq "falling" ? $code : 15 - $code}]
+    set target_index [expr {$direction eq "falling" ? $target_code : 15 - $target_code}]
+    set current [expr {1.0 / pow(1 + $step * $index, 2)}]
+    set target [expr {1.0 / pow(1 + $step * $target_index, 2)}]
+    return [list [expr {$current / $target}] [expr {1.002 * $current / $target}]]
+}
+
+test trim-1 {falling ladder, target 0.9 step above code 5} -body {
+    lindex [trim::search [list ladder_ratios falling 5.9]] 0
+} -result 6
+
+test trim-2 {rising ladder, target 0.9 step above code 5} -body {
+    lindex [trim::search [list ladder_ratios rising 5.9]] 0
+} -result 6
+
+test trim-3 {target 0.1 step above code 9 keeps code 9} -body {
+    lindex [trim::search [list ladder_ratios falling 9.1]] 0
+} -result 9
+
+test trim-4 {target past the last code stops at the end} -body {
+    lindex [trim::search [list ladder_ratios falling 17.0]] 0
+} -result 15
+
+cleanupTests
