@@ -93,12 +93,12 @@ proc bias::ratios {code supply temp} {
     append deck ".include $::env(SIGNOFF_NETLIST)\n.temp $temp\nVdd vdd 0 $supply\n"
     append deck [fixture $code $supply]
     append deck ".control\nset num_threads=1\nop\n"
-    foreach output $outputs {append deck "print -i(v$output)\n"}
+    foreach output $outputs {append deck "print i(v$output)\n"}
     append deck ".endc\n.end\n"
     set text [run $name $deck]
     set result {}
     foreach output $outputs goal $target {
-        lappend result [expr {[number $text "-i\\(v$output\\)" $name.log] / $goal}]
+        lappend result [expr {[number $text "i\\(v$output\\)" $name.log] / $goal}]
     }
     return $result
 }

@@ -8,10 +8,11 @@
 .param step=0.4
 .param preroll=24
 .param hold=1u
-.param tstep={(preroll+0.5)/fs}
+.param tstep={(preroll+0.5)/fs+30n}
 .param tphase={(preroll+1)/fs}
 .param tstop={tphase+hold+30n}
 
+* The steps come 30 ns into phase 2, after phase 1 has opened every switch.
 * Input and feedback levels follow the capacitor ratios. Before the step the damped integrator
 * rests at vcm - step; the step then moves it exactly to vcm in one phase.
 .param rest_level={-step*units_cd/(units_ca+units_cb)}

@@ -27,8 +27,14 @@ Xamp2 vdd 0 0 0 o2 a2 opamp
 Co1 o1 0 1p
 Co2 o2 0 1p
 }
-append deck ".tran 5n $stop 0 20n uic\n.control\nset num_threads=1\nsave i(vout1) i(vout2)\nrun\n"
-append deck "set wr_singlescale\nset wr_vecnames\nwrdata startup.txt -i(vout1) -i(vout2)\n.endc\n.end\n"
+
+# The start-up branch is the kick device and its sense leg; both are read once started.
+set kick @m.xbias.xm10.msky130_fd_pr__pfet_01v8\[id\]
+set sense @m.xbias.xm5.msky130_fd_pr__pfet_01v8\[id\]
+append deck ".option method=gear\n.tran 5n $stop 0 20n uic\n.control\nset num_threads=1\n"
+append deck "save i(vout1) i(vout2) $kick $sense\nrun\n"
+append deck "let start_branch = abs($kick) + abs($sense)\n"
+append deck "set wr_singlescale\nset wr_vecnames\nwrdata startup.txt i(vout1) i(vout2) start_branch\n.endc\n.end\n"
 
 set old [pwd]
 cd $env(SIGNOFF_DIR)
@@ -40,7 +46,7 @@ set data [wave::read [file join $env(SIGNOFF_DIR) startup.txt]]
 set times [wave::column $data time]
 set start 0.0
 set failed 0
-foreach name {-i(vout1) -i(vout2)} {
+foreach name {i(vout1) i(vout2)} {
     set values [wave::column $data $name]
     set final [lindex $values end]
     if {abs($final / $target - 1.0) > 0.30} {
@@ -53,7 +59,9 @@ foreach name {-i(vout1) -i(vout2)} {
     }
     set start [expr {max($start, $last - $ramp)}]
 }
+set branch [lindex [wave::column $data start_branch] end]
 puts [format "code = %d" $code]
+puts [format "start_branch_pct = %.4f" [expr {100.0 * $branch / $target}]]
 if {$failed} {
     puts "t_start_us = 1000"
 } else {

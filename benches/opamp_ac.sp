@@ -1,0 +1,142 @@
+opamp loop gain at the four integrator loads
+
+.include /tmp/dulbq/hdr_tt.spice
+.include cells/bias.spice
+.include cells/opamp.spice
+
+.param vdd=1.8
+.param narrow=0
+.param vcm=0.6
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Vnarrow narrow_src 0 {narrow*vdd}
+Vtrim_hi trim_hi 0 {vdd}
+Vtrim_lo trim_lo 0 0
+
+Rnarrow_a narrow_src narrow_a 1k
+Rtrim3_a trim_hi trim3_a 1k
+Rtrim2_a trim_lo trim2_a 1k
+Rtrim1_a trim_lo trim1_a 1k
+Rtrim0_a trim_lo trim0_a 1k
+Xbias_a vdd 0 narrow_a trim3_a trim2_a trim1_a trim0_a ib_a1 ib_a2 bias
+
+Rnarrow_b narrow_src narrow_b 1k
+Rtrim3_b trim_hi trim3_b 1k
+Rtrim2_b trim_lo trim2_b 1k
+Rtrim1_b trim_lo trim1_b 1k
+Rtrim0_b trim_lo trim0_b 1k
+Xbias_b vdd 0 narrow_b trim3_b trim2_b trim1_b trim0_b ib_b1 ib_b2 bias
+
+Vcm cm 0 {vcm}
+
+* Each loop is opened in series at inn, where the feedback side (sum) drives
+* only a gate. The servo sets the DC level of inn so the output rests at vcm,
+* and its 1e9 s time constant keeps it out of the AC result.
+.subckt opamp_loop vdd ib cm cf=1p cin=0.1p cout=0.05p
+Xop vdd 0 0 inn out ib opamp
+Cfb out sum {cf}
+Cin sum 0 {cin}
+Cout out 0 {cout}
+Rsum sum 0 1e12
+Gservo 0 hold out cm 1m
+Rhold hold 0 1meg
+Chold hold 0 1k
+Eservo servo sum hold 0 1
+Vinject inn servo dc 0 ac 1
+.ends opamp_loop
+
+* LOADS
+* op-amp 1 integrating, op-amp 1 hold, op-amp 2 integrating, op-amp 2 hold
+Xint1 vdd ib_a1 cm opamp_loop cf=3.5p cin=2.1p cout=0.8p
+Xhold1 vdd ib_a2 cm opamp_loop cf=2.25p cin=0.1p cout=0.05p
+Xint2 vdd ib_b1 cm opamp_loop cf=2.75p cin=0.85p cout=1.05p
+Xhold2 vdd ib_b2 cm opamp_loop cf=2.75p cin=0.1p cout=2.05p
+
+* NULLING FET THRESHOLD
+* Device names change in extracted netlists, so the threshold of the nulling
+* nfet is read from this copy of it (same size, body to source, zero VDS).
+Enull null_gate 0 xint1.xop.nullgate xint1.xop.first 1
+XMnull 0 null_gate 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+.control
+set num_threads=1
+op
+
+* OPERATING POINT
+let tail_vsd_v = v(vdd) - v(xint1.xop.tail)
+let replica_vsd_v = v(vdd) - v(xint1.xop.nullgate)
+let null_vth = @m.xmnull.msky130_fd_pr__nfet_01v8[vth]
+let null_vov_v = v(xint1.xop.nullgate) - v(xint1.xop.first) - null_vth
+foreach inst xhold1 xint2 xhold2
+  let tail = v(vdd) - v({$inst}.xop.tail)
+  let replica = v(vdd) - v({$inst}.xop.nullgate)
+  let vov = v({$inst}.xop.nullgate) - v({$inst}.xop.first) - null_vth
+  if tail < tail_vsd_v
+    let tail_vsd_v = tail
+  end
+  if replica < replica_vsd_v
+    let replica_vsd_v = replica
+  end
+  if vov < null_vov_v
+    let null_vov_v = vov
+  end
+end
+print tail_vsd_v replica_vsd_v null_vov_v
+
+ac dec 40 1 1g
+
+* LOOP FIGURES
+* Every result starts at 1e30, which a failed measure leaves in place.
+let failed_gain = 0
+let failed_gbw = 0
+let failed_pm = 0
+foreach inst xint1 xhold1 xint2 xhold2
+  let gain_$inst = 1e30
+  let unity_$inst = 1e30
+  let phase_$inst = 1e30
+  let gain = db(-v({$inst}.out)/v({$inst}.inn))
+  let loop = -v({$inst}.sum)/v({$inst}.inn)
+  let loop_db = db(loop)
+  let loop_phase = 180/pi*cph(loop)
+  meas ac gain_$inst find gain at=10
+  meas ac unity_$inst when gain=0 fall=1
+  meas ac phase_$inst find loop_phase when loop_db=0 fall=1
+end
+
+* WORST CASE
+let dc_gain_db = 1e30
+let gbw_mhz = 1e30
+let pm_deg = 1e30
+foreach inst xint1 xhold1 xint2 xhold2
+  if gain_$inst > 1e29
+    let failed_gain = 1
+  end
+  if unity_$inst > 1e29
+    let failed_gbw = 1
+  end
+  if phase_$inst > 1e29
+    let failed_pm = 1
+  end
+  if gain_$inst < dc_gain_db
+    let dc_gain_db = gain_$inst
+  end
+  if unity_$inst/1e6 < gbw_mhz
+    let gbw_mhz = unity_$inst/1e6
+  end
+  if 180 + phase_$inst < pm_deg
+    let pm_deg = 180 + phase_$inst
+  end
+end
+if failed_gain = 0
+  print dc_gain_db
+end
+if failed_gbw = 0
+  print gbw_mhz
+end
+if failed_pm = 0
+  print pm_deg
+end
+.endc
+
+.end

@@ -1,0 +1,83 @@
+.subckt bias vdd vss narrow trim3 trim2 trim1 trim0 ib1 ib2
+
+* BETA MULTIPLIER
+* The pair runs in moderate to weak inversion, where the current follows kT/q over R
+* and the fet corner matters least.
+XM1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 W=10 L=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ unit, about 2.5 uA
+XM2 pgate ngate degen vss sky130_fd_pr__nfet_01v8 W=80 L=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ eight units
+XM3 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ long for low supply pull
+XM4 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+Cw_ngate ngate vss 10f  $ wire estimate
+Cw_pgate pgate vss 10f  $ wire estimate
+
+* START-UP
+* The sense leg copies a small fraction of the core current into four stacked diodes, so
+* sense sits at VDD once the core runs and the kick device is off. With the core dead,
+* sense stays low and the kick pushes current into ngate.
+XM5 sense pgate vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ sense leg, about 1/140 of M3
+XM6 sense sense sense1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ four diodes keep sense above VDD - |VTp| at ff, 85 C
+XM7 sense1 sense1 sense2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM8 sense2 sense2 sense3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM9 sense3 sense3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM10 ngate sense vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ kick
+
+* MAIN RESISTOR
+XR1 degen main1 vss sky130_fd_pr__res_high_po W=1.41 L=23.15
+XR2 main1 main2 vss sky130_fd_pr__res_high_po W=1.41 L=23.15
+XR3 main2 main3 vss sky130_fd_pr__res_high_po W=1.41 L=23.15
+XR4 main3 tap3 vss sky130_fd_pr__res_high_po W=1.41 L=23.15
+
+* TRIM LADDER
+* One step is 3.7 % of R at code 1000. The ladder sits at the ground end so every
+* switch gets the full supply as gate drive.
+XR5 tap3 tap2 vss sky130_fd_pr__res_high_po W=1.41 L=40.58  $ eight steps
+XR6 tap2 tap1 vss sky130_fd_pr__res_high_po W=1.41 L=19.68  $ four steps
+XR7 tap1 tap0 vss sky130_fd_pr__res_high_po W=1.41 L=9.23  $ two steps
+XR8 tap0 vss vss sky130_fd_pr__res_high_po W=1.41 L=4  $ one step, 1.2 kohm
+XM11 tap3 trim3_b tap2 vss sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9  $ same as M14
+XM12 tap2 trim2_b tap1 vss sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9  $ same as M14
+XM13 tap1 trim1_b tap0 vss sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9  $ same as M14
+XM14 tap0 trim0_b vss vss sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9  $ under 4 % of one step at ss and ff, 85 C
+
+* INPUT INVERTERS
+XM15 trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM16 trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM17 trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM18 trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM19 trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM20 trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM21 trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM22 trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM23 narrow_b narrow vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM24 narrow_b narrow vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* SINK REFERENCE
+XM25 sink_gate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ copy of M3
+XM26 sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same as one leg
+Cw_sink_gate sink_gate vss 30f  $ wire estimate, runs to both sinks
+
+* IB1 SINK
+* Four equal legs with a switch in each drain. The first switch is always on so that
+* all legs see the same drop.
+XM27 ib1 vdd ib1_leg1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a few mV drop
+XM28 ib1 narrow_b ib1_leg2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off in narrow mode
+XM29 ib1 narrow_b ib1_leg3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM30 ib1 narrow_b ib1_leg4 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM31 ib1_leg1 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2.5 uA, long for output resistance
+XM32 ib1_leg2 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM33 ib1_leg3 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM34 ib1_leg4 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Cw_ib1 ib1 vss 20f  $ wire estimate
+
+* IB2 SINK
+XM35 ib2 vdd ib2_leg1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a few mV drop
+XM36 ib2 narrow_b ib2_leg2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off in narrow mode
+XM37 ib2 narrow_b ib2_leg3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM38 ib2 narrow_b ib2_leg4 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM39 ib2_leg1 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2.5 uA, long for output resistance
+XM40 ib2_leg2 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM41 ib2_leg3 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM42 ib2_leg4 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Cw_ib2 ib2 vss 20f  $ wire estimate
+
+.ends bias
