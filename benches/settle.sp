@@ -54,10 +54,10 @@ Cload v2 0 1p
 .tran 0.2n {tstop}
 .control
 set num_threads=1
-save v(v1) v(p1)
+save v(v1) v(p1) v(p1e)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt v(v1) v(p1)
+wrdata settle.txt v(v1) v(p1) v(p1e)
 .endc
 .end

@@ -2,16 +2,16 @@ source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval settle {}
 
-# Settling of out in the last phase-1 pulse of the record. The phase must start from rest
-# and move out by step within tolerance (a fraction of step), else the figure is refused.
+# Settling of out in the last integrating phase of the record, from the rise of clock to the
+# fall of early, the early phase that ends the charge transfer. The phase must move out by
+# step within tolerance (a fraction of step), else the figure is refused.
 # Returns {settle_time step}.
-proc settle::measure {data out clock vdd step {band 1e-3} {tolerance 0.02}} {
+proc settle::measure {data out clock early vdd step {band 1e-3} {tolerance 0.02}} {
     set times [wave::column $data time]
     set values [wave::column $data $out]
-    set phase [wave::column $data $clock]
     set level [expr {$vdd / 2.0}]
-    set starts [wave::crossings $times $phase $level rise]
-    set ends [wave::crossings $times $phase $level fall]
+    set starts [wave::crossings $times [wave::column $data $clock] $level rise]
+    set ends [wave::crossings $times [wave::column $data $early] $level fall]
     if {![llength $starts]} {error "settle: no integrating phase in the record"}
     set start [lindex $starts end]
     set end ""
@@ -21,7 +21,7 @@ proc settle::measure {data out clock vdd step {band 1e-3} {tolerance 0.02}} {
     if {$end eq ""} {error "settle: the integrating phase does not end inside the record"}
 
     set initial [wave::value_at $times $values [expr {$start - 1e-9}]]
-    set final [wave::value_at $times $values [expr {$end - 2e-9}]]
+    set final [wave::value_at $times $values [expr {$end - 1e-9}]]
     set moved [expr {$final - $initial}]
     puts [format "step_v = %.4f" $moved]
     if {abs($moved - $step) > $tolerance * abs($step)} {
@@ -35,7 +35,7 @@ proc settle::measure {data out clock vdd step {band 1e-3} {tolerance 0.02}} {
     set previous_error [expr {abs($initial - $final)}]
     foreach t $times v $values {
         if {$t <= $start} continue
-        if {$t >= $end - 2e-9} break
+        if {$t >= $end - 1e-9} break
         set error_now [expr {abs($v - $final)}]
         if {$error_now > $limit} {
             set last $t

@@ -135,18 +135,25 @@ source [file join $cases make_steps.tcl]
 
 test settle-1 {a 0.4 V step with 10 ns time constant settles to 0.1% in 70.3 ns} -body {
     set data [wave::read [file join $cases step_good.txt]]
-    format %.1f [expr {1e9 * [lindex [settle::measure $data v(v1) v(p1) 1.8 0.4] 0]}]
+    format %.1f [expr {1e9 * [lindex [settle::measure $data v(v1) v(p1) v(p1e) 1.8 0.4] 0]}]
+} -output "step_v = 0.4000\n" -result 70.3
+
+test settle-1a {charge injection after the early phase is not counted} -setup {
+    set path [makeFile {} kicked.txt]
+    write_step $path 0.4 0.002
+} -body {
+    format %.1f [expr {1e9 * [lindex [settle::measure [wave::read $path] v(v1) v(p1) v(p1e) 1.8 0.4] 0]}]
 } -output "step_v = 0.4000\n" -result 70.3
 
 test settle-2 {a 0.126 V step is refused} -body {
-    settle::measure [wave::read [file join $cases step_small.txt]] v(v1) v(p1) 1.8 0.4
+    settle::measure [wave::read [file join $cases step_small.txt]] v(v1) v(p1) v(p1e) 1.8 0.4
 } -output "step_v = 0.1260\n" -returnCodes error -match glob -result {*moved 0.1260 V, not 0.4000 V*}
 
 test settle-3 {a step of the wrong sign is refused} -setup {
     set path [makeFile {} negative.txt]
     write_step $path -0.4
 } -body {
-    settle::measure [wave::read $path] v(v1) v(p1) 1.8 0.4
+    settle::measure [wave::read $path] v(v1) v(p1) v(p1e) 1.8 0.4
 } -output "step_v = -0.4000\n" -returnCodes error -match glob -result {*moved -0.4000 V*}
 
 # TRIM SEARCH
