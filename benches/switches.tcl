@@ -27,7 +27,7 @@ foreach temp {-40 85} {
         if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
             error "switches: no $name at $temp C in $log"
         }
-        lappend figures $value
+        lappend figures [format %.3g $value]
     }
     lappend rows [list $temp {*}$figures]
     puts "ss, 1.62 V, $temp C: bootsw max [lindex $figures 0] kohm, tgate max [lindex $figures 1] kohm, tgate at 0.6 V [lindex $figures 2] kohm"
