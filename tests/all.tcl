@@ -8,7 +8,10 @@ proc tcltest::cleanupTestsHook {} {
     set ::failed $numTests(Failed)
 }
 
-tcltest::configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
+set here [file dirname [file normalize [info script]]]
+set scratch [file join [file dirname $here] build tcltest]
+file mkdir $scratch
+tcltest::configure -testdir $here -tmpdir $scratch -singleproc 1 {*}$argv
 tcltest::runAllTests
 puts "tcltest: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and hand calculation. Each finding is kept
+below with the case that fails, its severity, the fix taken and the test or run that covers it.
+Status is as of the last full ``signoff run signoff/dulbq.toml`` on the schematic (every block
+as transistors, no drawn core yet). N1 is a later case found by reading the plan against the
+locked start-up row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 20 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - A PMOS pair with its gates at VCM needs its sources above the 1.62 V rail at ss and -40 C.
+     - Serious
+     - Non-inverting inputs at VSS. The op-amp side of every capacitor switches between VSS
+       and the summing node, the signal side stays on VCM and the outputs rest at VCM.
+     - opamp_ac prints tail_vsd_v at every corner and temperature.
+     - Closed: 0.376 V at ss and -40 C, wide (the plan asks for 0.25 V).
+   * - R2
+     - A plain transmission gate is off from about 0.75 to 1.0 V at ss, -40 C, 1.62 V, so the
+       upper half of the tone never reaches the capacitors.
+     - Serious
+     - VIN, v1 and VOUT switch through bootsw (nfet gate boosted to VDD above the signal, body
+       on the boosted node). VCM uses tgate, the summing nodes nsw.
+     - ``make switches`` (doc/switches.md) at ss, 1.62 V, -40 and 85 C. The tone bench at ss in
+       both modes.
+     - Closed: bootsw at most 0.633 kohm from 0.25 to 0.95 V. Gain at fc -3.03 dB at ss.
+   * - R3
+     - The triode nulling nfet's gate needs 1.6 to 1.7 V at ss and -40 C with body effect, so it
+       falls into weak inversion and the margin collapses.
+     - Serious
+     - Nulling nfet and replica with body at source (isolated p-well), second stage in weak
+       inversion, so the gate sits at 1.35 V at ss, -40 C, 1.62 V.
+     - opamp_ac prints null_vov_v and replica_vsd_v. opamp_pm at every corner. core_pm waits
+       for the drawn core.
+     - Open for core_pm (drawn core not built). Schematic: replica VSD 0.27 V at ss, -40 C.
+   * - R4
+     - Margin measured in the integrating phase only. In the hold phase beta is about 0.95 and
+       the margin was estimated at 46 degrees.
+     - Serious
+     - opamp_ac breaks each op-amp's loop at both phases' loads, taken from the arrays' unit
+       counts, and prints the worst margin.
+     - opamp_ac, every corner, -40, 27 and 85 C, both modes.
+     - Closed on the schematic: worst 73.5 degrees (ff, narrow, -40 C).
+   * - R5
+     - A step through the input alone moves the output about 0.13 V, so the settle row could
+       pass on a smaller step.
+     - Serious
+     - The settle bench steps the input and feedback paths together by amounts from the unit
+       counts, prints step_v and refuses the figure unless it is 0.4 V within 2%.
+     - settle at every corner. tcltest settle-2 rejects a 0.126 V step.
+     - Closed: the guard refused a 0.366 V step on the first run (see the design notes).
+   * - R6
+     - A plain binary search can stop a step away, the step grows at res high, and the range of
+       a 2% step barely reaches ff.
+     - Serious
+     - A step of 3.7% of R (about 4% of the current), four and three spare codes at ss and ff,
+       nfet 8/8 output legs, ladder switches under 4% of a step, successive approximation then a
+       comparison with both neighbours, search at 1.8 V and 27 C whatever supply is judged.
+     - tcltests trim-1 to trim-4 (1/R-squared ladder, target 0.9 step above a code, rising and
+       falling). trim bench at every corner and both supply ends.
+     - Closed: worst trimmed error 3.6% (ff, 1.62 V).
+   * - R7
+     - The start-up row passed with the bias dead, because zero current is a solution and it is
+       "within 2% of its final value" at once.
+     - Serious
+     - The start-up bench prints a failing time unless every output ends within 30% of its
+       target, and prints the start-up branch current once started.
+     - The fault tests/faults/startup_kick_off.patch must fail spec:startup. 100 ns and 1 ms
+       ramps were run once in the bias block's own benches at code 1000.
+     - Closed for the row and the fault. ``make crossings`` is not built yet (listed).
+   * - R8
+     - At the reset code the constant-gm current at ss and -40 C was estimated at 0.55 to 0.7 of
+       nominal, so the slew is 12 to 15 V/us.
+     - Minor
+     - Budgets stated at ss and -40 C. At code 1000 the bias as built gives 7.1 uA there (0.71 of
+       nominal, from the bias block's own run).
+     - settle at ss, -40 C.
+     - Closed: 76 ns at ss, -40 C.
+   * - R9
+     - DC gain falls 4 to 6 dB from tt to ff and 85 C.
+     - Minor
+     - Target 74 dB at tt, sized at ff and 85 C first.
+     - opamp_ac at every corner and temperature.
+     - Closed: worst 72.3 dB (ss, 85 C).
+   * - R10
+     - The switch time constant is about 4.5 ns with two switches in the path, not under 1 ns.
+     - Minor
+     - Budget under 5 ns.
+     - ``make switches``, settle.
+     - Closed.
+   * - R11
+     - CI time was not measured.
+     - Minor
+     - Time the first tone run and shorten the records if needed.
+     - The first tone run took 88 s at tt (4 tone periods recorded after 2 to settle). The whole
+       ``signoff run`` took 9 minutes on 8 cores.
+     - Closed for the schematic rows.
+   * - N1
+     - At the reset code the start-up row cannot hold every output within 30% of its target at
+       ss and -40 C or at ff and 85 C, because the untrimmed spread adds to the temperature drift.
+     - Serious
+     - The start-up bench runs at the code that the trim search picks for that process at 27 C
+       and 1.8 V. The bias runs in moderate to weak inversion, where it drifts -18.7% and +17.5%
+       at the corner ends, and the trim step was widened to 3.7% of R to cover the resistor
+       spread at that inversion level.
+     - startup and trim at every corner (bias_drift reported).
+     - Closed on the schematic.
