@@ -5,7 +5,9 @@ CONFIG := signoff/dulbq.toml
 CORNERS := tt ss ff
 MODES := fast slow
 
-.PHONY: sim trim switches test tcltest signoff pending caps layout lvs model datasheet check-corner check-mode clean
+TONE_RECORD := build/signoff/dulbq.sim.tone/spec/tone/tt_narrow_0.0/tone.txt
+
+.PHONY: plots sim trim switches test tcltest signoff pending caps layout lvs model datasheet check-corner check-mode clean
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make: unknown CORNER '$(CORNER)', use one of: $(CORNERS)" >&2; exit 2;; esac
@@ -28,6 +30,12 @@ trim: check-corner
 # SWITCH ON-RESISTANCE SWEEP
 switches:
 	tclsh benches/switches.tcl
+
+# PLOTS FOR THE DOCS
+plots: switches
+	signoff sim $(CONFIG) tone --corner tt --at narrow=0
+	gnuplot -e "record='$(TONE_RECORD)'; output='doc/tone_tt_wide.png'" doc/plots/tone.gp
+	gnuplot -e "cold='build/switches/ss_-40/ron.txt'; hot='build/switches/ss_85/ron.txt'; output='doc/switches.png'" doc/plots/switches.gp
 
 # CAPACITOR ARRAYS
 caps:

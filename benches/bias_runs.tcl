@@ -2,6 +2,7 @@
 # Both modes are simulated side by side: one bias block wide and one narrow, each output
 # sunk through an ammeter from the ib pin of an op-amp.
 source [file join [file dirname [info script]] .. meas trim.tcl]
+source [file join [file dirname [info script]] .. meas figures.tcl]
 
 namespace eval bias {
     variable target {10e-6 10e-6 2.5e-6 2.5e-6}
@@ -76,13 +77,6 @@ proc bias::run {name deck} {
     return $text
 }
 
-proc bias::number {text name log} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-        error "bias: no value for $name in $log"
-    }
-    return $value
-}
-
 # Ratios I/I_target of every output in both modes at one code, supply and temperature.
 proc bias::ratios {code supply temp} {
     variable counter
@@ -98,7 +92,7 @@ proc bias::ratios {code supply temp} {
     set text [run $name $deck]
     set result {}
     foreach output $outputs goal $target {
-        lappend result [expr {[number $text "i\\(v$output\\)" $name.log] / $goal}]
+        lappend result [expr {[figures::value $text "i(v$output)"] / $goal}]
     }
     return $result
 }

@@ -1,6 +1,5 @@
 opamp input offset with the output servoed to vcm
 
-.include /tmp/dulbq/hdr_tt.spice
 .include cells/bias.spice
 .include cells/opamp.spice
 

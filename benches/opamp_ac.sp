@@ -1,6 +1,5 @@
 opamp loop gain at the four integrator loads
 
-.include /tmp/dulbq/hdr_tt.spice
 .include cells/bias.spice
 .include cells/opamp.spice
 
@@ -69,33 +68,19 @@ set num_threads=1
 op
 
 * OPERATING POINT
-let tail_vsd_v = v(vdd) - v(xint1.xop.tail)
-let replica_vsd_v = v(vdd) - v(xint1.xop.nullgate)
 let null_vth = @m.xmnull.msky130_fd_pr__nfet_01v8[vth]
-let null_vov_v = v(xint1.xop.nullgate) - v(xint1.xop.first) - null_vth
-foreach inst xhold1 xint2 xhold2
-  let tail = v(vdd) - v({$inst}.xop.tail)
-  let replica = v(vdd) - v({$inst}.xop.nullgate)
-  let vov = v({$inst}.xop.nullgate) - v({$inst}.xop.first) - null_vth
-  if tail < tail_vsd_v
-    let tail_vsd_v = tail
-  end
-  if replica < replica_vsd_v
-    let replica_vsd_v = replica
-  end
-  if vov < null_vov_v
-    let null_vov_v = vov
-  end
+foreach inst xint1 xhold1 xint2 xhold2
+  let tail_vsd_{$inst} = v(vdd) - v({$inst}.xop.tail)
+  let replica_vsd_{$inst} = v(vdd) - v({$inst}.xop.nullgate)
+  let null_vov_{$inst} = v({$inst}.xop.nullgate) - v({$inst}.xop.first) - null_vth
+  print tail_vsd_{$inst} replica_vsd_{$inst} null_vov_{$inst}
 end
-print tail_vsd_v replica_vsd_v null_vov_v
 
 ac dec 40 1 1g
 
 * LOOP FIGURES
-* Every result starts at 1e30, which a failed measure leaves in place.
-let failed_gain = 0
-let failed_gbw = 0
-let failed_pm = 0
+* A value stays at 1e30 when its measure fails, and is then not printed, so the post
+* finds it missing.
 foreach inst xint1 xhold1 xint2 xhold2
   let gain_$inst = 1e30
   let unity_$inst = 1e30
@@ -107,40 +92,15 @@ foreach inst xint1 xhold1 xint2 xhold2
   meas ac gain_$inst find gain at=10
   meas ac unity_$inst when gain=0 fall=1
   meas ac phase_$inst find loop_phase when loop_db=0 fall=1
-end
-
-* WORST CASE
-let dc_gain_db = 1e30
-let gbw_mhz = 1e30
-let pm_deg = 1e30
-foreach inst xint1 xhold1 xint2 xhold2
-  if gain_$inst > 1e29
-    let failed_gain = 1
+  if gain_$inst < 1e29
+    print gain_$inst
   end
-  if unity_$inst > 1e29
-    let failed_gbw = 1
+  if unity_$inst < 1e29
+    print unity_$inst
   end
-  if phase_$inst > 1e29
-    let failed_pm = 1
+  if phase_$inst < 1e29
+    print phase_$inst
   end
-  if gain_$inst < dc_gain_db
-    let dc_gain_db = gain_$inst
-  end
-  if unity_$inst/1e6 < gbw_mhz
-    let gbw_mhz = unity_$inst/1e6
-  end
-  if 180 + phase_$inst < pm_deg
-    let pm_deg = 180 + phase_$inst
-  end
-end
-if failed_gain = 0
-  print dc_gain_db
-end
-if failed_gbw = 0
-  print gbw_mhz
-end
-if failed_pm = 0
-  print pm_deg
 end
 .endc
 

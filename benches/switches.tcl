@@ -2,6 +2,7 @@
 # Writes doc/switches.md from the runs in build/switches.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches kit_header.tcl]
+source [file join $root meas figures.tcl]
 
 proc write_file {path text} {
     set out [open $path w]
@@ -19,15 +20,10 @@ foreach temp {-40 85} {
     if {[catch {exec sh -c "cd '$dir' && ngspice -b '$root/benches/switches.sp'" > $log 2>@1} message]} {
         error "switches: ngspice failed at $temp C ($message), see $log"
     }
-    set in [open $log r]
-    set text [read $in]
-    close $in
+    set text [figures::log $log]
     set figures {}
     foreach name {ron_bootsw_max_kohm ron_tgate_max_kohm ron_tgate_vcm_kohm} {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-            error "switches: no $name at $temp C in $log"
-        }
-        lappend figures [format %.3g $value]
+        lappend figures [format %.3g [figures::value $text $name]]
     }
     lappend rows [list $temp {*}$figures]
     puts "ss, 1.62 V, $temp C: bootsw max [lindex $figures 0] kohm, tgate max [lindex $figures 1] kohm, tgate at 0.6 V [lindex $figures 2] kohm"

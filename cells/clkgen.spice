@@ -11,7 +11,7 @@ Xnor1 clkb p2 n1 vdd vss clkgen_nor2
 Xnor2 clkt p1 n2 vdd vss clkgen_nor2
 
 * PHASE 1 CHAIN
-Xd11 n1 d11 vdd vss clkgen_inv wn=0.42 wp=0.84 l=1.4 $ long L sets gap and lead
+Xd11 n1 d11 vdd vss clkgen_inv wn=0.42 wp=0.84 l=1.4 $ long L sets gap and early advance
 Xd12 d11 e1 vdd vss clkgen_inv wn=0.42 wp=0.84 l=1.4
 Xd13 e1 d13 vdd vss clkgen_inv wn=0.42 wp=0.84 l=1.4
 Xd14 d13 x1 vdd vss clkgen_inv wn=0.42 wp=0.84 l=1.4
@@ -25,7 +25,7 @@ Xand1 e1 p1 p1eb vdd vss clkgen_nand2
 Xdrv1e p1eb p1e vdd vss clkgen_inv wn=1.5 wp=3 l=0.15
 
 * PHASE 2 CHAIN
-Xd21 n2 d21 vdd vss clkgen_inv wn=0.42 wp=0.84 l=1.4 $ long L sets gap and lead
+Xd21 n2 d21 vdd vss clkgen_inv wn=0.42 wp=0.84 l=1.4 $ long L sets gap and early advance
 Xd22 d21 e2 vdd vss clkgen_inv wn=0.42 wp=0.84 l=1.4
 Xd23 e2 d23 vdd vss clkgen_inv wn=0.42 wp=0.84 l=1.4
 Xd24 d23 x2 vdd vss clkgen_inv wn=0.42 wp=0.84 l=1.4

@@ -6,7 +6,7 @@ namespace eval tone {}
 # SAMPLING
 # The output is valid at the end of phase 2: take it just before each falling edge of p2.
 # Returns the sample times, the last count of them.
-proc tone::sample_times {data clock vdd count {lead 1e-9}} {
+proc tone::sample_times {data clock vdd count {advance 1e-9}} {
     set times [wave::column $data time]
     set edges [wave::crossings $times [wave::column $data $clock] [expr {$vdd / 2.0}] fall]
     if {[llength $edges] < $count + 1} {
@@ -21,7 +21,7 @@ proc tone::sample_times {data clock vdd count {lead 1e-9}} {
         }
     }
     set result {}
-    foreach edge $edges {lappend result [expr {$edge - $lead}]}
+    foreach edge $edges {lappend result [expr {$edge - $advance}]}
     return $result
 }
 

@@ -3,6 +3,11 @@
 
 namespace eval wave {}
 
+# A finite number as ngspice prints it. Tcl's own test takes nan and inf too.
+proc wave::is_number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
 # READ
 # Returns a dict: names -> list of columns, columns by name under "data".
 proc wave::read {path} {
@@ -19,7 +24,7 @@ proc wave::read {path} {
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     set width [llength $names]
     foreach name $names {
-        if {[string is double -strict $name]} {
+        if {[is_number $name]} {
             error "wave: $path has no header of vector names"
         }
     }
@@ -34,7 +39,7 @@ proc wave::read {path} {
         }
         for {set i 0} {$i < $width} {incr i} {
             set value [lindex $fields $i]
-            if {![string is double -strict $value]} {
+            if {![is_number $value]} {
                 error "wave: $path line $row: '$value' is not a number"
             }
             lset columns $i end+1 $value

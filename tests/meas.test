@@ -186,3 +186,45 @@ test trim-4 {target past the last code stops at the end} -body {
 } -result 15
 
 cleanupTests
+
+# OP-AMP POST
+source [file join $root meas figures.tcl]
+
+proc run_opamp_post {log} {
+    set dir [makeDirectory opamp_run]
+    file copy -force [file join $::cases $log] [file join $dir run.log]
+    set ::env(SIGNOFF_DIR) $dir
+    return [exec tclsh [file join $::root meas opamp_post.tcl]]
+}
+
+set opamp_worst "dc_gain_db = 74.100\ngbw_mhz = 42.000\npm_deg = 78.500\ntail_vsd_v = 0.6000\nreplica_vsd_v = 0.5200\nnull_vov_v = -0.0200"
+
+test opamp-post-1 {worst of the four loads, one order} -body {
+    run_opamp_post opamp_log_forward.txt
+} -result $opamp_worst
+
+test opamp-post-2 {worst of the four loads, the loads in reverse order} -body {
+    run_opamp_post opamp_log_reverse.txt
+} -result $opamp_worst
+
+test opamp-post-3 {a figure that is not a number fails} -body {
+    run_opamp_post opamp_log_garbled.txt
+} -returnCodes error -match glob -result {*phase_xhold2 reads 'nan'*}
+
+test opamp-post-4 {a load with no figures fails} -body {
+    run_opamp_post opamp_log_short.txt
+} -returnCodes error -match glob -result {*phase_xhold2 was not printed*}
+
+test figures-1 {the last printed value wins} -body {
+    figures::value "gain = 1\nother = 3\ngain = 2.5\n" gain
+} -result 2.5
+
+test figures-2 {a missing log fails with its name} -body {
+    figures::log [file join $cases no_such_run.log]
+} -returnCodes error -match glob -result {*no simulation log*no_such_run.log*}
+
+test wave-read-7 {nan in a waveform fails} -setup {
+    set path [makeFile "time v(a)\n0 0.1\n1e-9 nan\n2e-9 0.2" nan.txt]
+} -body {
+    wave::read $path
+} -returnCodes error -match glob -result {*'nan' is not a number*}

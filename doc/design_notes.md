@@ -46,5 +46,5 @@ Each entry is a failure seen in a simulation, with its cause and the fix that wa
 - With its input at the full 1.25 V at ss and -40 C, the bootstrapped switch's gate-discharge
   cascode sees 1.77 V gate to source at turn-off, above VDD plus 0.1 V. Over the signal range of
   0.15 to 1.05 V no device exceeds it.
-- The clock generator's early-phase lead falls to 1.03 ns at ff, -40 C and 1.98 V, a crossing
+- The clock generator's early phase's advance falls to 1.03 ns at ff, -40 C and 1.98 V, a crossing
   outside the three locked corners.

@@ -1,0 +1,97 @@
+# dulbq
+
+dulbq is a switched-capacitor low-pass biquad on SKY130 for the zero-IF baseband of a sub-GHz
+narrowband receiver. Its -3 dB corner sits at fs/20 in two speeds: the wide channel has 200 kHz
+from a 4 MHz clock and the narrow channel 50 kHz from 1 MHz, with the op-amp bias cut fourfold.
+It runs from 1.62 to 1.98 V at -40 to 85 C. Two stray-insensitive integrators form an LDI loop
+with Butterworth damping (Q of 0.707) and 0 dB DC gain. The op-amp inputs sit at VSS and the
+signal is referred to the 0.6 V ground VCM, which comes from outside.
+
+```
+                      +------------- cb (phase 1) <-------------------------+
+                      |                                                     |
+ VIN --bootsw--> ca --+--> [ opamp, ci1, cd damping ] --v1--bootsw--> cc --> [ opamp, ci2 ] --> VOUT
+                 (phase 2 sample)   integrator 1                (phase 1 sample)  integrator 2
+                                    updates in phase 1                            updates in phase 2
+
+ CLK --------------> clkgen --> p1, p2, early p1e, p2e and complements --> every switch
+ NARROW, TRIM[3:0] -> bias ----> ib1 (integrator 1), ib2 (integrator 2): 10 uA wide, 2.5 uA narrow
+```
+
+## Results
+
+From `signoff run signoff/dulbq.toml` (its spec/table.md) on the schematic: every block as
+transistors with junction areas and estimated wire loads, no drawn core yet. Worst value over
+the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and
+cap low), both modes and the listed temperatures.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Gain at fs/20, 0.5 Vpp | -3.4 to -2.6 dB | -3.034 dB | ff, wide | schematic |
+| Gain at fc/4 (passband, tt) | -0.3 to 0.3 dB | -0.019 dB | tt, narrow | schematic |
+| Gain at 4 fc (stopband) | at most -20 dB | -23.08 dB | ss, narrow | schematic |
+| Op-amp DC gain | at least 66 dB | 72.3 dB | ss, wide, 85 C | schematic |
+| Phase margin, worse of both phases | at least 55 deg | 73.5 deg | ff, narrow, -40 C | schematic |
+| Integrator settling to 0.1% of 0.4 V | at most 110 ns | 76.1 ns | ss, -40 C | schematic |
+| Bias error after trim | at most 5% | 3.6% | ff, 1.62 V | schematic |
+| Bias spread before trim (reported) | none | -13.8% to +21.5% | ss, ff | schematic |
+| Bias drift, -40 to 85 C (reported) | none | -17.4% | ff, 1.62 V | schematic |
+| Op-amp offset sigma, 30 samples | at most 5 mV | 3.39 mV | tt | schematic |
+| Power, wide | at most 2.5 mW | 0.563 mW | tt | schematic |
+| Power, narrow | at most 0.7 mW | 0.152 mW | tt | schematic |
+| Start-up after a 10 us ramp | at most 10 us | 1.92 us | ss, narrow | schematic |
+| Model against transistors | at most 0.25 dB | not built | | |
+| SNDR at 0.5 Vpp (stretch) | at least 60 dB | not built | | |
+| Control logic bench and flow | 0 failures, 0 violations, slack at least 0 | not built | | |
+
+Rows not met yet, and parts not built yet, are listed in signoff/pending, which the tests
+print.
+
+## Use
+
+```
+make sim CORNER=ss MODE=fast    # whole filter on the corner tone: gain_fc_db and p_mw
+make trim CORNER=ff             # trim search at 27 C and 1.8 V, judged at both supply ends
+make switches                   # switch on-resistance at ss, 1.62 V, -40 and 85 C into doc/switches.md
+make test                       # tcltests, signoff run on every configuration, signoff/pending
+```
+
+CORNER is tt, ss or ff and MODE is fast (wide, 4 MHz) or slow (narrow, 1 MHz). Every target
+prints whether its figures come from the schematic, the extracted core or the model. `make
+layout`, `make lvs`, `make model` and `make datasheet` are not built yet and stop with a
+message. `make caps` types out the capacitor arrays again from cells/caps.tcl.
+
+The test command is `make test`, which is what .ci/run calls after it installs its packages.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| signoff | The project's sign-off command. `signoff run` judges every row of the specification over the corners and mismatch. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, `SIGNOFF FAIL` that something else failed. |
+| ngspice 45 | every bench |
+| sky130A PDK under $PDK_ROOT | nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po and their corners |
+| tclsh 8.6 with tcllib | measurements, the trim search, tcltest |
+| GNU make | the targets above |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VIN | input | signal around VCM, 0.5 Vpp full scale |
+| VOUT | output | updated in phase 2, held through phase 1 |
+| VCM | input | 0.6 V signal ground |
+| CLK | input | fs, 50% duty |
+| NARROW | input | 1 selects the narrow channel |
+| TRIM[3:0] | input | bias trim code, 1000 at reset |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells | one block a file: bias, opamp, tgate, bootsw, nsw, clkgen, the generated capacitor arrays and the top dulbq.spice |
+| benches | sign-off decks and the trim and start-up command benches |
+| meas | measurements and the trim search in Tcl |
+| tests | tcltests, their cases and the planted faults |
+| signoff | the configuration, the locked limits and the pending list |
+| doc | design notes, the review table and recorded sweeps |
