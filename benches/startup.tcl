@@ -1,6 +1,7 @@
 # Start-up bench: bias and both op-amps, all nodes at 0 V, supply ramped from 0 V in 10 us.
 # The trim code is the one the trim search picks for this process at 27 C and 1.8 V.
 source [file join [file dirname [info script]] bias_runs.tcl]
+source [file join [file dirname [info script]] .. meas startup.tcl]
 
 set supply $env(SIGNOFF_VDD)
 set narrow $env(SIGNOFF_NARROW)
@@ -43,22 +44,7 @@ cd $old
 
 # MEASURE
 set data [wave::read [file join $env(SIGNOFF_DIR) startup.txt]]
-set times [wave::column $data time]
-set start 0.0
-set failed 0
-foreach name {i(vout1) i(vout2)} {
-    set values [wave::column $data $name]
-    set final [lindex $values end]
-    if {abs($final / $target - 1.0) > 0.30} {
-        puts [format "%s ends at %.3g A, outside 30%% of %.3g A" $name $final $target]
-        set failed 1
-    }
-    set last $ramp
-    foreach t $times v $values {
-        if {$t > $ramp && abs($v - $final) > 0.02 * abs($final)} {set last $t}
-    }
-    set start [expr {max($start, $last - $ramp)}]
-}
+lassign [startup::measure $data {i(vout1) i(vout2)} $target $ramp] start failed
 set branch [lindex [wave::column $data start_branch] end]
 puts [format "code = %d" $code]
 puts [format "start_branch_pct = %.4f" [expr {100.0 * $branch / $target}]]

@@ -228,3 +228,41 @@ test wave-read-7 {nan in a waveform fails} -setup {
 } -body {
     wave::read $path
 } -returnCodes error -match glob -result {*'nan' is not a number*}
+
+# START-UP
+source [file join $root meas startup.tcl]
+
+proc startup_record {path first second} {
+    set rows {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set t [expr {$i * 0.1e-6}]
+        set a [expr {$t < 10e-6 ? 0.0 : [lindex $first 0] * (1 - exp(-($t - 10e-6) / [lindex $first 1]))}]
+        set b [expr {$t < 10e-6 ? 0.0 : [lindex $second 0] * (1 - exp(-($t - 10e-6) / [lindex $second 1]))}]
+        lappend rows [list $t $a $b]
+    }
+    write_wave $path {time i(vout1) i(vout2)} $rows
+}
+
+# With time constants of 0.5 and 1 us the outputs reach 2% after 2.0 and 3.9 us, on a 0.1 us grid.
+test startup-1 {the slower output sets the time, first order} -setup {
+    set path [makeFile {} startup_a.txt]
+    startup_record $path {10e-6 0.5e-6} {10e-6 1e-6}
+} -body {
+    lassign [startup::measure [wave::read $path] {i(vout1) i(vout2)} 10e-6 10e-6] time failed
+    list [format %.1f [expr {$time * 1e6}]] $failed
+} -result {3.9 0}
+
+test startup-2 {the slower output sets the time, other order} -setup {
+    set path [makeFile {} startup_b.txt]
+    startup_record $path {10e-6 1e-6} {10e-6 0.5e-6}
+} -body {
+    lassign [startup::measure [wave::read $path] {i(vout1) i(vout2)} 10e-6 10e-6] time failed
+    list [format %.1f [expr {$time * 1e6}]] $failed
+} -result {3.9 0}
+
+test startup-3 {a dead bias is refused although it never moves} -setup {
+    set path [makeFile {} startup_dead.txt]
+    startup_record $path {1e-12 1e-6} {10e-6 1e-6}
+} -body {
+    lindex [startup::measure [wave::read $path] {i(vout1) i(vout2)} 10e-6 10e-6] 1
+} -output "i(vout1) ends at 1e-12 A, outside 30% of 1e-05 A\n" -result 1
