@@ -101,12 +101,15 @@ locked start-up row.
      - CI time was not measured.
      - Minor
      - Time the first tone run and shorten the records if needed.
-     - The first tone run took 88 s at tt (4 tone periods recorded after 2 to settle). The whole
-       ``signoff run`` took 9 minutes on 8 cores.
+     - The first tone run took 88 s at tt, wide (4 tone periods recorded after 2 to settle),
+       with a stand-in bias while the bias block was being designed. The whole ``signoff run``
+       took 9 minutes on 8 cores and .ci/run 534 s.
      - Closed for the schematic rows.
    * - N1
-     - At the reset code the start-up row cannot hold every output within 30% of its target at
-       ss and -40 C or at ff and 85 C, because the untrimmed spread adds to the temperature drift.
+     - At the reset code the start-up row cannot hold every output within 30% of its target,
+       because the untrimmed spread adds to the temperature drift. With the planned bias both
+       ss, -40 C and ff, 85 C fail. With the bias as built, code 1000 ends at -28.7% at ss,
+       -40 C, 1.62 V and at +37.8% at ff, 85 C, 1.98 V (wide).
      - Serious
      - The start-up bench runs at the code that the trim search picks for that process at 27 C
        and 1.8 V. The bias runs in moderate to weak inversion, where it drifts -18.7% and +17.5%
@@ -114,3 +117,50 @@ locked start-up row.
        spread at that inversion level.
      - startup and trim at every corner (bias_drift reported).
      - Closed on the schematic.
+
+Review of the changes
+---------------------
+
+The changes from the plan (start-up at the trimmed code, the bias in moderate to weak inversion
+with a 3.7% step, the shared r1 node of integrator 1, the phase assignment and unit counts, the
+op-amp's n-well and replica, and the bootstrapped switch's body connection) were reviewed once
+more in the same way, by reading and with short ngspice runs of copies of the blocks. No
+serious fault was found. The minor findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 20 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - C1
+     - The start-up row holds the trim pins at the trimmed code from power-up. A part whose code
+       comes from the planned control register, which resets to 1000, powers up at +37.8% (ff,
+       85 C, 1.98 V, wide) until the code is written. The bias still starts at every code from
+       0 to 15 with 10 us and 100 ns ramps.
+     - Minor
+     - The assumption is written in the design notes. The case is listed in signoff/pending
+       until the control logic is built and the drift is reduced or the register's sequence
+       covers it.
+     - Start-up transients at code 1000 in the review's own runs (ss and ff at -40 and 85 C).
+     - Open, listed (startup_reset_code).
+   * - C2
+     - One trim step is 4.6 to 4.9% of the current at ss near code 5, not about 4%. With the
+       supply moving the current by about 1.8% either way, the trimmed error can reach about
+       4.2% against the 5% limit.
+     - Minor
+     - The design notes state the step as 4 to 5% of the current. The trim row holds with a
+       worst of 3.6%.
+     - trim at every corner and both supply ends.
+     - Closed, margin noted.
+   * - C3
+     - The design notes said v1 swings 0.8 times as far as the output. At fc v1 is 0.81 of the
+       input and 1.15 of the output.
+     - Minor
+     - The design notes were corrected.
+     - Hand calculation from the unit counts.
+     - Closed.

@@ -45,8 +45,8 @@ op-amp or switch.
 | fc = fs/20 | -3.010 | -3.025 |
 | 4 fc | -23.082 | -23.077 |
 
-We chose a = 0.444 so that the first integrator swings about 0.8 times as far as the output
-at fc, and so that the settle bench's 0.4 V step needs only 0.45 V on the input and on the
+We chose a = 0.444 so that the first integrator swings about 0.8 times the input at fc
+(1.15 times the output), and so that the settle bench's 0.4 V step needs only 0.45 V on the input and on the
 feedback path (0.15 to 1.05 V at the switches).
 
 ## Clock
@@ -85,6 +85,11 @@ output is four legs of nfet 8/8 at 2.5 uA with drain switches, three of which op
 narrow mode.
 
 The trim ladder has segments of 8, 4, 2 and 1 steps at the ground end of the resistor. One step
-is 3.7% of R at code 1000, about 4% of the current, so the ss and ff spreads of -13.8% and +21.5%
+is 3.7% of R at code 1000, 4 to 5% of the current, so the ss and ff spreads of -13.8% and +21.5%
 at 27 C are trimmed with four and three codes to spare. A trim bit of 1 puts its segment in.
 Code 1000 gives 10.0 uA at tt and 27 C.
+
+The start-up row is judged at the code that the trim search picks for the process, so it
+assumes that the TRIM pins hold the trimmed code from power-up. At code 1000 the bias starts
+at every corner, but at ff, 85 C and 1.98 V it ends 37.8% above target (wide), outside the
+row's 30% window.
