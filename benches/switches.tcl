@@ -22,18 +22,18 @@ foreach temp {-40 85} {
     }
     set text [figures::log $log]
     set figures {}
-    foreach name {ron_bootsw_max_kohm ron_tgate_max_kohm ron_tgate_vcm_kohm} {
+    foreach name {ron_bootsw_max_kohm ron_tgate_max_kohm ron_tgate_vcm_kohm ron_nsw_vss_kohm} {
         lappend figures [format %.3g [figures::value $text $name]]
     }
     lappend rows [list $temp {*}$figures]
-    puts "ss, 1.62 V, $temp C: bootsw max [lindex $figures 0] kohm, tgate max [lindex $figures 1] kohm, tgate at 0.6 V [lindex $figures 2] kohm"
+    puts "ss, 1.62 V, $temp C: bootsw max [lindex $figures 0] kohm, tgate max [lindex $figures 1] kohm, tgate at 0.6 V [lindex $figures 2] kohm, nsw at 0 V [lindex $figures 3] kohm"
 }
 
 set doc "# Switch on-resistance\n\n"
 append doc "Made by `make switches` (benches/switches.tcl running benches/switches.sp) on the schematic cells "
 append doc "at ss, res and cap high, 1.62 V. The maxima are taken from 0.25 to 0.95 V, the limit is 2 kohm "
-append doc "for the bootstrapped switch there and for the transmission gate at 0.6 V.\n\n"
-append doc "| Temperature (C) | bootsw max (kohm) | tgate max (kohm) | tgate at 0.6 V (kohm) |\n|---|---|---|---|\n"
+append doc "for the bootstrapped switch there, for the transmission gate at 0.6 V and for the summing-node nfet at 0 V.\n\n"
+append doc "| Temperature (C) | bootsw max (kohm) | tgate max (kohm) | tgate at 0.6 V (kohm) | nsw at 0 V (kohm) |\n|---|---|---|---|---|\n"
 foreach row $rows {
     append doc "| [join $row { | }] |\n"
 }
