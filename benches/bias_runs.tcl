@@ -23,24 +23,22 @@ proc bias::header {} {
     return [join $lines \n]
 }
 
-proc bias::fixture {code supply} {
-    set bits {}
+# Trim pins t3 to t0 at a code, each through 1 kohm. With a ramp the levels rise with the supply.
+proc bias::trim_pins {code supply {ramp ""}} {
+    set lines ""
     for {set bit 3} {$bit >= 0} {incr bit -1} {
-        lappend bits [expr {($code >> $bit) & 1 ? $supply : 0}]
+        set level [expr {($code >> $bit) & 1 ? $supply : 0}]
+        set value [expr {$ramp eq "" ? $level : "pwl(0 0 $ramp $level)"}]
+        append lines "Vt$bit t${bit}_src 0 $value\nRt$bit t${bit}_src t$bit 1k\n"
     }
-    lassign $bits b3 b2 b1 b0
-    return [string map [list @S $supply @B3 $b3 @B2 $b2 @B1 $b1 @B0 $b0] {
+    return $lines
+}
+
+proc bias::fixture {code supply} {
+    return [trim_pins $code $supply][string map [list @S $supply] {
 Vnarrow_on narrow_src 0 @S
 Rnarrow_on narrow_src narrow_on 1k
 Rnarrow_off narrow_off 0 1k
-Vt3 t3_src 0 @B3
-Rt3 t3_src t3 1k
-Vt2 t2_src 0 @B2
-Rt2 t2_src t2 1k
-Vt1 t1_src 0 @B1
-Rt1 t1_src t1 1k
-Vt0 t0_src 0 @B0
-Rt0 t0_src t0 1k
 
 Xwide vdd 0 narrow_off t3 t2 t1 t0 sw1 sw2 bias
 Xnarrow vdd 0 narrow_on t3 t2 t1 t0 sn1 sn2 bias

@@ -7,15 +7,10 @@ Vcm vcm_src 0 0.6
 Rcm vcm_src vcm 50
 
 * CLOCK, MODE AND RESET TRIM CODE 1000
+.include benches/pins.spice
 Vclk clk_src 0 pulse(0 {vdd} {0.5/fs} 1n 1n {0.5/fs-1n} {1/fs})
 Rclk clk_src clk 50
-Vnarrow narrow_src 0 {narrow*vdd}
-Rnarrow narrow_src narrow 1k
-Vtrim3 trim3_src 0 {vdd}
-Rtrim3 trim3_src trim3 1k
-Rtrim2 trim2 0 1k
-Rtrim1 trim1 0 1k
-Rtrim0 trim0 0 1k
+Xpins narrow trim3 trim2 trim1 trim0 reset_pins level={narrow} supply={vdd}
 
 * SIGNAL PATH
 Rsrc vsrc vin 1k

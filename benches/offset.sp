@@ -2,6 +2,7 @@ opamp input offset with the output servoed to vcm
 
 .include cells/bias.spice
 .include cells/opamp.spice
+.include benches/pins.spice
 
 .param vdd=1.8
 .param narrow=0
@@ -10,14 +11,7 @@ opamp input offset with the output servoed to vcm
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Vnarrow narrow_src 0 {narrow*vdd}
-Vtrim_hi trim_hi 0 {vdd}
-Vtrim_lo trim_lo 0 0
-Rnarrow narrow_src narrow 1k
-Rtrim3 trim_hi trim3 1k
-Rtrim2 trim_lo trim2 1k
-Rtrim1 trim_lo trim1 1k
-Rtrim0 trim_lo trim0 1k
+Xpins narrow trim3 trim2 trim1 trim0 reset_pins level={narrow} supply={vdd}
 Xbias vdd 0 narrow trim3 trim2 trim1 trim0 ib1 ib2 bias
 
 * OP-AMP UNDER TEST

@@ -2,6 +2,7 @@ opamp loop gain at the four integrator loads
 
 .include cells/bias.spice
 .include cells/opamp.spice
+.include benches/pins.spice
 
 .param vdd=1.8
 .param narrow=0
@@ -9,22 +10,9 @@ opamp loop gain at the four integrator loads
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Vnarrow narrow_src 0 {narrow*vdd}
-Vtrim_hi trim_hi 0 {vdd}
-Vtrim_lo trim_lo 0 0
-
-Rnarrow_a narrow_src narrow_a 1k
-Rtrim3_a trim_hi trim3_a 1k
-Rtrim2_a trim_lo trim2_a 1k
-Rtrim1_a trim_lo trim1_a 1k
-Rtrim0_a trim_lo trim0_a 1k
+Xpins_a narrow_a trim3_a trim2_a trim1_a trim0_a reset_pins level={narrow} supply={vdd}
 Xbias_a vdd 0 narrow_a trim3_a trim2_a trim1_a trim0_a ib_a1 ib_a2 bias
-
-Rnarrow_b narrow_src narrow_b 1k
-Rtrim3_b trim_hi trim3_b 1k
-Rtrim2_b trim_lo trim2_b 1k
-Rtrim1_b trim_lo trim1_b 1k
-Rtrim0_b trim_lo trim0_b 1k
+Xpins_b narrow_b trim3_b trim2_b trim1_b trim0_b reset_pins level={narrow} supply={vdd}
 Xbias_b vdd 0 narrow_b trim3_b trim2_b trim1_b trim0_b ib_b1 ib_b2 bias
 
 Vcm cm 0 {vcm}

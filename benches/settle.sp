@@ -1,6 +1,7 @@
 * dulbq settle bench: first integrator, 0.4 V output step, integrating phase held 1 us
 .include cells/dulbq.spice
 .include cells/caps_units.spice
+.include benches/pins.spice
 
 .param vdd=1.8
 .param fs=4e6
@@ -28,13 +29,8 @@ Vclk_run clk_mid 0 pulse(0 {vdd} 0 1n 1n {0.5/fs-1n} {1/fs} {preroll+1})
 Vclk_hold clk_src clk_mid pulse(0 {vdd} {tphase} 1n 1n {hold} {2*hold+1u} 1)
 Rclk clk_src clk 50
 
-* MODE AND RESET TRIM CODE 1000
-Rnarrow narrow 0 1k
-Vtrim3 trim3_src 0 {vdd}
-Rtrim3 trim3_src trim3 1k
-Rtrim2 trim2 0 1k
-Rtrim1 trim1 0 1k
-Rtrim0 trim0 0 1k
+* WIDE MODE, RESET TRIM CODE 1000
+Xpins narrow trim3 trim2 trim1 trim0 reset_pins level=0 supply={vdd}
 
 * INPUT AND FEEDBACK STEPS
 * The feedback source stands in for integrator 2's output.

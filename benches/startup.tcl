@@ -15,10 +15,7 @@ set deck "* bias start-up, code $code, $supply V, $env(SIGNOFF_TEMP) C, narrow $
 append deck ".include $env(SIGNOFF_NETLIST)\n.temp $env(SIGNOFF_TEMP)\n"
 append deck "Vdd vdd 0 pwl(0 0 $ramp $supply)\n"
 append deck "Vnarrow narrow_src 0 pwl(0 0 $ramp [expr {$narrow * $supply}])\nRnarrow narrow_src narrow 1k\n"
-for {set bit 3} {$bit >= 0} {incr bit -1} {
-    set level [expr {($code >> $bit) & 1 ? $supply : 0}]
-    append deck "Vt$bit t${bit}_src 0 pwl(0 0 $ramp $level)\nRt$bit t${bit}_src t$bit 1k\n"
-}
+append deck [bias::trim_pins $code $supply $ramp]
 append deck {
 Xbias vdd 0 narrow t3 t2 t1 t0 s1 s2 bias
 Vout1 a1 s1 0

@@ -6,6 +6,7 @@ source [file join $root meas tone.tcl]
 source [file join $root meas settle.tcl]
 source [file join $root meas trim.tcl]
 set cases [file join $root tests cases]
+source [file join $cases records.tcl]
 
 # HELPERS
 proc write_wave {path names rows} {
@@ -106,7 +107,9 @@ test wave-read-5 {an empty file fails} -body {
 } -returnCodes error -match glob -result {*too few*}
 
 test wave-read-6 {an absent vector is named} -body {
-    wave::column [wave::read [file join $cases step_good.txt]] v(vout)
+    set path [makeFile {} step_columns.txt]
+    write_step $path 0.4
+    wave::column [wave::read $path] v(vout)
 } -returnCodes error -match glob -result {*no vector 'v(vout)'*}
 
 # WORST OF
@@ -131,10 +134,11 @@ test worst-5 {an empty list fails} -body {
 } -returnCodes error -match glob -result {*no values*}
 
 # SETTLE
-source [file join $cases make_steps.tcl]
 
 test settle-1 {a 0.4 V step with 10 ns time constant settles to 0.1% in 70.3 ns} -body {
-    set data [wave::read [file join $cases step_good.txt]]
+    set path [makeFile {} step_good.txt]
+    write_step $path 0.4
+    set data [wave::read $path]
     format %.1f [expr {1e9 * [lindex [settle::measure $data v(v1) v(p1) v(p1e) 1.8 0.4] 0]}]
 } -output "step_v = 0.4000\n" -result 70.3
 
@@ -146,7 +150,9 @@ test settle-1a {charge injection after the early phase is not counted} -setup {
 } -output "step_v = 0.4000\n" -result 70.3
 
 test settle-2 {a 0.126 V step is refused} -body {
-    settle::measure [wave::read [file join $cases step_small.txt]] v(v1) v(p1) v(p1e) 1.8 0.4
+    set path [makeFile {} step_small.txt]
+    write_step $path 0.126
+    settle::measure [wave::read $path] v(v1) v(p1) v(p1e) 1.8 0.4
 } -output "step_v = 0.1260\n" -returnCodes error -match glob -result {*moved 0.1260 V, not 0.4000 V*}
 
 test settle-3 {a step of the wrong sign is refused} -setup {
@@ -190,9 +196,9 @@ cleanupTests
 # OP-AMP POST
 source [file join $root meas figures.tcl]
 
-proc run_opamp_post {log} {
+proc run_opamp_post {loads {extra ""}} {
     set dir [makeDirectory opamp_run]
-    file copy -force [file join $::cases $log] [file join $dir run.log]
+    write_opamp_log [file join $dir run.log] $loads $extra
     set ::env(SIGNOFF_DIR) $dir
     return [exec tclsh [file join $::root meas opamp_post.tcl]]
 }
@@ -200,19 +206,19 @@ proc run_opamp_post {log} {
 set opamp_worst "dc_gain_db = 74.100\ngbw_mhz = 42.000\npm_deg = 78.500\ntail_vsd_v = 0.6000\nreplica_vsd_v = 0.5200\nnull_vov_v = -0.0200"
 
 test opamp-post-1 {worst of the four loads, one order} -body {
-    run_opamp_post opamp_log_forward.txt
+    run_opamp_post {xint1 xhold1 xint2 xhold2}
 } -result $opamp_worst
 
 test opamp-post-2 {worst of the four loads, the loads in reverse order} -body {
-    run_opamp_post opamp_log_reverse.txt
+    run_opamp_post {xhold2 xint2 xhold1 xint1}
 } -result $opamp_worst
 
 test opamp-post-3 {a figure that is not a number fails} -body {
-    run_opamp_post opamp_log_garbled.txt
+    run_opamp_post {xint1 xhold1 xint2 xhold2} "phase_xhold2 = nan\n"
 } -returnCodes error -match glob -result {*phase_xhold2 reads 'nan'*}
 
 test opamp-post-4 {a load with no figures fails} -body {
-    run_opamp_post opamp_log_short.txt
+    run_opamp_post {xint1 xhold1 xint2 {}}
 } -returnCodes error -match glob -result {*phase_xhold2 was not printed*}
 
 test figures-1 {the last printed value wins} -body {
