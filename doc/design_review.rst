@@ -49,7 +49,7 @@ locked start-up row.
      - opamp_ac breaks each op-amp's loop at both phases' loads, taken from the arrays' unit
        counts, and prints the worst margin.
      - opamp_ac, every corner, -40, 27 and 85 C, both modes.
-     - Closed on the schematic: worst 73.6 degrees (ff, narrow, -40 C).
+     - Closed on the schematic: worst 73.6 degrees (ff, narrow, 85 C).
    * - R5
      - A step through the input alone moves the output about 0.13 V, so the settle row could
        pass on a smaller step.
@@ -103,7 +103,7 @@ locked start-up row.
      - Time the first tone run and shorten the records if needed.
      - The first tone run took 88 s at tt, wide (4 tone periods recorded after 2 to settle),
        with a stand-in bias while the bias block was being designed. The whole ``signoff run``
-       took 10 minutes on 8 cores and .ci/run 594 s.
+       took 9 to 10 minutes on 8 cores and .ci/run 522 to 599 s.
      - Closed for the schematic rows.
    * - N1
      - At the reset code the start-up row cannot hold every output within 30% of its target,

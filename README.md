@@ -31,7 +31,7 @@ cap low), both modes and the listed temperatures.
 | Gain at fc/4 (passband, tt) | -0.3 to 0.3 dB | -0.019 dB | tt, narrow | schematic |
 | Gain at 4 fc (stopband) | at most -20 dB | -23.08 dB | ss, narrow | schematic |
 | Op-amp DC gain | at least 66 dB | 72.3 dB | ss, wide, 85 C | schematic |
-| Phase margin, worse of both phases | at least 55 deg | 73.6 deg | ff, narrow, -40 C | schematic |
+| Phase margin, worse of both phases | at least 55 deg | 73.6 deg | ff, narrow, 85 C | schematic |
 | Integrator settling to 0.1% of 0.4 V | at most 110 ns | 76.1 ns | ss, -40 C | schematic |
 | Bias error after trim | at most 5% | 3.6% | ff, 1.62 V | schematic |
 | Bias spread before trim (reported) | none | -13.8% to +21.5% | ss, ff | schematic |
