@@ -7,7 +7,9 @@ MODES := fast slow
 
 TONE_RECORD := build/signoff/dulbq.sim.tone/spec/tone/tt_narrow_0.0/tone.txt
 
-.PHONY: plots sim trim switches test tcltest signoff pending caps layout lvs model datasheet check-corner check-mode clean
+.PHONY: plots sim trim switches crossings test tcltest signoff pending caps layout lvs model datasheet check-corner check-mode clean
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make: unknown CORNER '$(CORNER)', use one of: $(CORNERS)" >&2; exit 2;; esac
@@ -31,6 +33,10 @@ trim: check-corner
 switches:
 	tclsh benches/switches.tcl
 
+# CROSSINGS OUTSIDE CI
+crossings:
+	tclsh benches/crossings.tcl
+
 # PLOTS FOR THE DOCS
 plots: switches
 	signoff sim $(CONFIG) tone --corner tt --at narrow=0
@@ -41,8 +47,20 @@ plots: switches
 caps:
 	tclsh cells/caps.tcl
 
+# DRAWN CORE
+# The generators name their device cells afresh on every run, so the folder is emptied first.
+layout:
+	@echo "layout: bias and opamp drawn from layout/core.tcl into build/layout"
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 </dev/null
+	@test -s build/layout/bias.gds && test -s build/layout/opamp.gds || { echo "layout: no GDS written, see build/layout/magic.log" >&2; exit 1; }
+
+lvs: layout
+	@echo "lvs: extracted core against the schematic"
+	signoff extract signoff/core.toml
+
 # TESTS
-test: tcltest signoff pending
+test: layout tcltest signoff pending
 
 tcltest:
 	tclsh tests/all.tcl
@@ -58,7 +76,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-layout lvs model datasheet:
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

@@ -49,7 +49,7 @@ Xhold2 vdd ib_b2 cm opamp_loop cf={units_ci2*cunit} cin={cpar} cout={units_cb*cu
 * Device names change in extracted netlists, so the threshold of the nulling
 * nfet is read from this copy of it (same size, body to source, zero VDS).
 Enull null_gate 0 xint1.xop.nullgate xint1.xop.first 1
-XMnull 0 null_gate 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMnull 0 null_gate 0 0 sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 .control
 set num_threads=1

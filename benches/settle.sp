@@ -1,21 +1,24 @@
-* dulbq settle bench: first integrator, 0.4 V output step, integrating phase held 1 us
+* dulbq settle bench: first integrator, 0.4 V output step, integrating phase held four clock periods
 .include cells/dulbq.spice
 .include cells/caps_units.spice
 .include benches/pins.spice
 
 .param vdd=1.8
-.param fs=4e6
+.param narrow=0
+.param direction=1
+.param fs={4e6/(1+3*narrow)}
 .param vcm=0.6
-.param step=0.4
+.param step={0.4*direction}
 .param preroll=24
-.param hold=1u
+.param hold={4/fs}
 .param tstep={(preroll+0.5)/fs+30n}
 .param tphase={(preroll+1)/fs}
 .param tstop={tphase+hold+30n}
 
 * The steps come 30 ns into phase 2, after phase 1 has opened every switch.
 * Input and feedback levels follow the capacitor ratios. Before the step the damped integrator
-* rests at vcm - step; the step then moves it exactly to vcm in one phase.
+* rests at vcm - step; the step then moves it exactly to vcm in one phase. A negative direction
+* steps down from vcm + 0.4 V.
 .param rest_level={-step*units_cd/(units_ca+units_cb)}
 .param step_level={step*units_ci1/(units_ca+units_cb)}
 
@@ -26,11 +29,12 @@ Rcm vcm_src vcm 50
 
 * CLOCK: preroll periods, then phase 1 held for the hold time
 Vclk_run clk_mid 0 pulse(0 {vdd} 0 1n 1n {0.5/fs-1n} {1/fs} {preroll+1})
-Vclk_hold clk_src clk_mid pulse(0 {vdd} {tphase} 1n 1n {hold} {2*hold+1u} 1)
+Vclk_hold clk_src clk_mid pulse(0 {vdd} {tphase} 1n 1n {hold} {3*hold} 1)
 Rclk clk_src clk 50
 
-* WIDE MODE, RESET TRIM CODE 1000
-Xpins narrow trim3 trim2 trim1 trim0 reset_pins level=0 supply={vdd}
+* MODE AND RESET TRIM CODE 1000
+Xpins narrow trim3 trim2 trim1 trim0 reset_pins level={narrow} supply={vdd}
+Vstep step_target 0 {step}
 
 * INPUT AND FEEDBACK STEPS
 * The feedback source stands in for integrator 2's output.
@@ -46,14 +50,14 @@ Xint1 vdd 0 vin fb v1 vcm p1 p1b p2 p2b p1e p2e ib1 dulbq_int1
 Xint2 vdd 0 v1 v2 vcm p1 p1b p2 p2b p1e p2e ib2 dulbq_int2
 Cload v2 0 1p
 
-.ic v(v1)=0.2 v(v2)=0.6
-.tran 0.2n {tstop}
+.ic v(v1)={vcm-step} v(v2)=0.6
+.tran {0.25n*(1+3*narrow)} {tstop}
 .control
 set num_threads=1
-save v(v1) v(p1) v(p1e)
+save v(v1) v(p1) v(p1e) v(step_target)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt v(v1) v(p1) v(p1e)
+wrdata settle.txt v(v1) v(p1) v(p1e) v(step_target)
 .endc
 .end

@@ -1,13 +1,15 @@
-# Start-up bench: bias and both op-amps, all nodes at 0 V, supply ramped from 0 V in 10 us.
-# The trim code is the one the trim search picks for this process at 27 C and 1.8 V.
+# Start-up bench: bias and both op-amps, all nodes at 0 V, supply ramped from 0 V in 10 us
+# unless a ramp parameter (seconds) is given. The trim code is the one the trim search picks for
+# this process at 27 C and 1.8 V.
 source [file join [file dirname [info script]] bias_runs.tcl]
 source [file join [file dirname [info script]] .. meas startup.tcl]
 
 set supply $env(SIGNOFF_VDD)
 set narrow $env(SIGNOFF_NARROW)
 set target [expr {$narrow ? 2.5e-6 : 10e-6}]
-set ramp 10e-6
-set stop 40e-6
+set ramp [expr {[info exists env(SIGNOFF_RAMP)] ? $env(SIGNOFF_RAMP) : 10e-6}]
+set stop [expr {$ramp + 30e-6}]
+set tstep [expr {max(5e-9, $ramp / 2000.0)}]
 set code [bias::search_code]
 
 # DECK
@@ -26,13 +28,12 @@ Co1 o1 0 1p
 Co2 o2 0 1p
 }
 
-# The start-up branch is the kick device and its sense leg; both are read once started.
-set kick @m.xbias.xm10.msky130_fd_pr__pfet_01v8\[id\]
-set sense @m.xbias.xm5.msky130_fd_pr__pfet_01v8\[id\]
-append deck ".option method=gear\n.tran 5n $stop 0 20n uic\n.control\nset num_threads=1\n"
-append deck "save i(vout1) i(vout2) $kick $sense\nrun\n"
-append deck "let start_branch = abs($kick) + abs($sense)\n"
-append deck "set wr_singlescale\nset wr_vecnames\nwrdata startup.txt i(vout1) i(vout2) start_branch\n.endc\n.end\n"
+# The kick device is judged by its source-gate voltage, read from nets because a drawn bias
+# has its devices renumbered.
+append deck ".option method=gear\n.tran $tstep $stop 0 [expr {4 * $tstep}] uic\n.control\nset num_threads=1\n"
+append deck "save i(vout1) i(vout2) v(vdd) v(xbias.sense)\nrun\n"
+append deck "let kick_vsg = v(vdd) - v(xbias.sense)\n"
+append deck "set wr_singlescale\nset wr_vecnames\nwrdata startup.txt i(vout1) i(vout2) kick_vsg\n.endc\n.end\n"
 
 set old [pwd]
 cd $env(SIGNOFF_DIR)
@@ -42,9 +43,9 @@ cd $old
 # MEASURE
 set data [wave::read [file join $env(SIGNOFF_DIR) startup.txt]]
 lassign [startup::measure $data {i(vout1) i(vout2)} $target $ramp] start failed
-set branch [lindex [wave::column $data start_branch] end]
+set kick_vsg [lindex [wave::column $data kick_vsg] end]
 puts [format "code = %d" $code]
-puts [format "start_branch_pct = %.4f" [expr {100.0 * $branch / $target}]]
+puts [format "kick_vsg_v = %.4f" $kick_vsg]
 if {$failed} {
     puts "t_start_us = 1000"
 } else {

@@ -7,8 +7,6 @@ XM1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 W=10 L=4 nf=1 ad=2.9 as=2.9 pd=2
 XM2 pgate ngate degen vss sky130_fd_pr__nfet_01v8 W=80 L=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ eight units
 XM3 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ long for low supply pull
 XM4 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-Cw_ngate ngate vss 10f  $ wire estimate
-Cw_pgate pgate vss 10f  $ wire estimate
 
 * START-UP
 * The sense leg copies a small fraction of the core current into four stacked diodes, so
@@ -22,6 +20,8 @@ XM9 sense3 sense3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0
 XM10 ngate sense vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ kick
 
 * MAIN RESISTOR
+* The layout closes the resistor group with a dummy strip at each end, both ends on vss.
+* LVS drops them as shorted, so they are not listed here.
 XR1 degen main1 vss sky130_fd_pr__res_high_po W=1.41 L=23.15
 XR2 main1 main2 vss sky130_fd_pr__res_high_po W=1.41 L=23.15
 XR3 main2 main3 vss sky130_fd_pr__res_high_po W=1.41 L=23.15
@@ -54,7 +54,6 @@ XM24 narrow_b narrow vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.243
 * SINK REFERENCE
 XM25 sink_gate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ copy of M3
 XM26 sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same as one leg
-Cw_sink_gate sink_gate vss 30f  $ wire estimate, runs to both sinks
 
 * IB1 SINK
 * Four equal legs with a switch in each drain. The first switch is always on so that
@@ -67,7 +66,6 @@ XM31 ib1_leg1 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=
 XM32 ib1_leg2 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM33 ib1_leg3 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM34 ib1_leg4 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Cw_ib1 ib1 vss 20f  $ wire estimate
 
 * IB2 SINK
 XM35 ib2 vdd ib2_leg1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a few mV drop
@@ -78,6 +76,5 @@ XM39 ib2_leg1 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=
 XM40 ib2_leg2 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM41 ib2_leg3 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM42 ib2_leg4 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Cw_ib2 ib2 vss 20f  $ wire estimate
 
 .ends bias

@@ -5,3 +5,43 @@ set dir $env(SIGNOFF_DIR)
 set data [wave::read [file join $dir tone.txt]]
 lassign [tone::gains_db $data v(xdut.p2) $env(SIGNOFF_VDD) v(vsrc) v(vout) 80 {4}] gain
 puts [format "gain_fc_db = %.4f" $gain]
+
+# SWITCH STRESS
+# Each switch as its instance line in the filter: the cell and its ports' vectors. Inner nets of
+# a bootstrapped switch are read under the instance's own path.
+source [file join [file dirname [info script]] stress.tcl]
+set switches {
+    xint1.xca_in bootsw {v(vin) v(xdut.xint1.ca_b) v(xdut.p2) v(xdut.p2b) v(vdd) v(vss)}
+    xint1.xcb_fb bootsw {v(vout) v(xdut.xint1.cb_b) v(xdut.p1) v(xdut.p1b) v(vdd) v(vss)}
+    xint1.xcd_fb bootsw {v(xdut.v1) v(xdut.xint1.cd_b) v(xdut.p1) v(xdut.p1b) v(vdd) v(vss)}
+    xint2.xcc_in bootsw {v(xdut.v1) v(xdut.xint2.cc_b) v(xdut.p1) v(xdut.p1b) v(vdd) v(vss)}
+    xint1.xca_cm tgate {v(vcm) v(xdut.xint1.ca_b) v(xdut.p1) v(xdut.p1b) v(vdd) v(vss)}
+    xint1.xcb_cm tgate {v(vcm) v(xdut.xint1.cb_b) v(xdut.p2) v(xdut.p2b) v(vdd) v(vss)}
+    xint1.xcd_cm tgate {v(vcm) v(xdut.xint1.cd_b) v(xdut.p2) v(xdut.p2b) v(vdd) v(vss)}
+    xint2.xcc_cm tgate {v(vcm) v(xdut.xint2.cc_b) v(xdut.p2) v(xdut.p2b) v(vdd) v(vss)}
+    xint1.xr1_gnd nsw {v(xdut.xint1.r1) v(vss) v(xdut.p2e) v(vss)}
+    xint1.xr1_sum nsw {v(xdut.xint1.r1) v(xdut.xint1.sum1) v(xdut.p1e) v(vss)}
+    xint2.xr2_gnd nsw {v(xdut.xint2.r2) v(vss) v(xdut.p1e) v(vss)}
+    xint2.xr2_sum nsw {v(xdut.xint2.r2) v(xdut.xint2.sum2) v(xdut.p2e) v(vss)}
+}
+set inner {gate top bot pass mid}
+
+# Judged over the recorded tone periods, after the start from the initial conditions.
+set record [wave::read [file join $dir switches.txt]]
+set from [lindex [wave::column $record v(win0)] 0]
+set terminal {}
+set forward {}
+foreach {instance cell vectors} $switches {
+    lassign [stress::cell [file join cells $cell.spice] $cell] ports devices
+    set nets {}
+    foreach port $ports vector $vectors {dict set nets $port $vector}
+    if {$cell eq "bootsw"} {
+        foreach net $inner {dict set nets $net v(xdut.$instance.$net)}
+    }
+    lassign [stress::worst $record $devices $nets $from] across bias across_at bias_at
+    lappend terminal $across
+    lappend forward $bias
+    puts [format "%s: %.4f V across %s, %.4f V forward at %s" $instance $across $across_at $bias $bias_at]
+}
+puts [format "stress_v = %.4f" [wave::highest $terminal]]
+puts [format "forward_v = %.4f" [wave::highest $forward]]
