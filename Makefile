@@ -65,11 +65,18 @@ test: layout tcltest signoff pending
 tcltest:
 	tclsh tests/all.tcl
 
+# Both configurations run side by side; each log is printed whole once its run ends.
 signoff:
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	for entry in $$pids; do \
+	  pid=$${entry%%:*}; name=$${entry#*:}; \
+	  wait $$pid || status=1; \
+	  echo "== signoff run signoff/$$name.toml"; cat build/logs/$$name.log; \
 	done; exit $$status
 
 pending:

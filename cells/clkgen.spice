@@ -20,10 +20,8 @@ Xd14 d13 x1 vdd vss clkgen_inv wn=0.42 wp=0.84 l=1.4
 Xs1 x1 x1b vdd vss clkgen_inv wn=0.84 wp=1.68 l=0.15
 Xdrv1 x1b p1 vdd vss clkgen_inv wn=1.5 wp=3 l=0.15 $ under 0.4 ns edges into 60 fF
 Xdrv1b x1 p1b vdd vss clkgen_inv wn=1.5 wp=3 l=0.15
-* The early phase is the early tap itself, so it falls and also rises two stages ahead of p1.
-* The summing-node switch then closes before the signal plates move, and the op-amp holds the
-* node instead of letting it swing below VSS.
-Xbuf1e e1 p1eb vdd vss clkgen_inv wn=0.84 wp=1.68 l=0.15
+* The early phase is the AND of the early tap and p1, so it rises after p1.
+Xand1 e1 p1 p1eb vdd vss clkgen_nand2
 Xdrv1e p1eb p1e vdd vss clkgen_inv wn=1.5 wp=3 l=0.15
 
 * PHASE 2 CHAIN
@@ -34,7 +32,7 @@ Xd24 d23 x2 vdd vss clkgen_inv wn=0.42 wp=0.84 l=1.4
 Xs2 x2 x2b vdd vss clkgen_inv wn=0.84 wp=1.68 l=0.15
 Xdrv2 x2b p2 vdd vss clkgen_inv wn=1.5 wp=3 l=0.15 $ under 0.4 ns edges into 60 fF
 Xdrv2b x2 p2b vdd vss clkgen_inv wn=1.5 wp=3 l=0.15
-Xbuf2e e2 p2eb vdd vss clkgen_inv wn=0.84 wp=1.68 l=0.15
+Xand2 e2 p2 p2eb vdd vss clkgen_nand2
 Xdrv2e p2eb p2e vdd vss clkgen_inv wn=1.5 wp=3 l=0.15
 
 * OUTPUT WIRING

@@ -33,6 +33,6 @@ XM6 out first vss vss sky130_fd_pr__nfet_01v8 W=120 L=0.6 nf=12 ad=17.4 as=20.3 
 * body effect lifts the nulling gate above the replica source's headroom at ss, -40 C.
 XM6r replica replica vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ second stage density, VGS of XM6
 XMzr nullgate nullgate replica replica sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a quarter of XMz, so XMz carries 4 ib
-XMz comp nullgate first first sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ triode, about 5/gm of XM6
+XMz comp nullgate first first sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ triode, 3 to 4/gm of XM6 wide, 2 to 3 narrow
 XCc comp out sky130_fd_pr__cap_mim_m3_1 W=19 L=19 $ 0.72 pF, bottom plate on out
 .ends opamp

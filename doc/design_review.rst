@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design by reading and hand calculation. Each finding is kept
 below with the case that fails, its severity, the fix taken and the test or run that covers it.
-Status is as of the last full ``signoff run signoff/dulbq.toml`` on the schematic (every block
-as transistors, no drawn core yet). N1 is a later case found by reading the plan against the
-locked start-up row.
+Status is as of the last full ``signoff run`` of signoff/dulbq.toml and signoff/core.toml, with
+the bias and the op-amp drawn and extracted and every other block on its schematic. N1 is a
+later case found by reading the plan against the locked start-up row. R12 to R22 come from the
+second review of the first-cut circuit and of the plan for the drawn core, the model and the
+control logic.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +43,8 @@ locked start-up row.
        inversion, so the gate sits at 1.35 V at ss, -40 C, 1.62 V.
      - opamp_ac prints null_vov_v and replica_vsd_v. opamp_pm at every corner. core_pm waits
        for the drawn core.
-     - Open for core_pm (drawn core not built). Schematic: replica VSD 0.27 V at ss, -40 C.
+     - Closed: core_pm met at every corner, mode and temperature on the extracted op-amp and
+       bias (signoff/core.toml). Replica VSD 0.19 V at ss, -40 C after the R12 resizing.
    * - R4
      - Margin measured in the integrating phase only. In the hold phase beta is about 0.95 and
        the margin was estimated at 46 degrees.
@@ -164,3 +167,99 @@ serious fault was found. The minor findings:
      - The design notes were corrected.
      - Hand calculation from the unit counts.
      - Closed.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 20 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R12
+     - The nulling nfet, with its gate fixed by the replica, conducts at most about 1.5 ib from comp
+       to first while the Miller capacitor must carry up to 3 ib, so large steps slew at about half
+       the rate that the tail allows.
+     - Serious
+     - Replica diode XMzr 3/0.5 and nulling nfet XMz 12/0.5 (two fingers), 1:4 at equal length.
+       XMz now carries 3.8 to 4.5 ib with 0.2 V across it, and the nulling gate stays at 1.43 V at
+       ss, -40 C, 1.62 V.
+     - Rows settle_falling and settle_narrow (rising and falling, narrow at 1 MHz) of
+       signoff/dulbq.toml at every corner; opamp_ac prints null_vov_v and replica_vsd_v.
+     - Closed (figures in the README).
+   * - R13
+     - At ff, 85 C, 1.98 V the bootstrapped switch's precharge pfet saw 2.0 V and a 0.3 V forward
+       drain-to-well bias, and the gate-discharge node floated above VDD.
+     - Serious
+     - Bootstrap capacitor doubled, mid driven by an inverter of onb, mid discharged ahead of bot,
+       XMSTART's body on bot, XMPRE 2 um wide. Forward bias in the switch 0.12 V.
+     - Rows switch_stress and switch_forward of signoff/dulbq.toml print the worst over every
+       device of every switch on the corner tone, both modes, every corner.
+     - Open: 1.99 V across XMSTART and the transmission gates at ff (VDD plus the clock edges'
+       feedthrough), and the summing-node dip of R20. Both listed in signoff/pending.
+   * - R14
+     - The start-up bench read @m parameters of the bias's devices, which extraction renumbers,
+       and its fault patched the schematic only.
+     - Serious
+     - The bench judges the kick device from nets (kick_vsg_v, v(vdd) - v(xbias.sense)). The fault
+       patches cells/bias.spice and layout/bias.tcl and is built with make layout.
+     - startup at every corner on the extracted bias; the fault fails spec:startup.
+     - Closed.
+   * - R15
+     - A layout fault that breaks the common centroid is seen by no check.
+     - Serious
+     - The layout fault leaves the deep n-well out under the nulling nfet.
+     - tests/faults/nulling_well_missing.patch fails lvs in signoff/core.toml.
+     - Closed.
+   * - R16
+     - The model's planted fault cannot fail model_agree, because both sides read the same block
+       runs and the gain at fc is set by capacitor ratios.
+     - Serious
+     - Plant a circuit slip that the model does not read (a plain transmission gate as the input
+       switch).
+     - fault_model with the model.
+     - Open: the model is not built (listed).
+   * - R17
+     - The decks stepped at a fixed 1 ns, so the narrow runs cost four times the wide ones, and CI
+       had no time margin once the core is drawn.
+     - Serious
+     - The largest step of each transient follows its clock: a 250th of the period in the tone and
+       response benches, a thousandth in the settle bench.
+     - One narrow tone run before and after (design notes); .ci/run's wall time.
+     - Closed (figures in the design notes).
+   * - R18
+     - The op-amps' sampled thermal noise brings the SNDR to about 62 dB, 2 dB above the stretch row.
+     - Minor
+     - The model adds the op-amp's noise from .noise, marked as an estimate.
+     - sndr with the model.
+     - Open: the model is not built (listed).
+   * - R19
+     - VOUT moves up to 114 mV at the start of phase 1 and is valid at the end of phase 2 only.
+     - Minor
+     - The datasheet states it. The tone and response benches sample at the end of phase 2.
+     - The datasheet.
+     - Open: the datasheet is not built (listed).
+   * - R20
+     - The summing nodes dip to -0.27 V at the clock edges.
+     - Minor
+     - Early phases rising ahead of their phase were tried and taken back: sum1's dip stayed at
+       -0.28 V and the settle step grew 3% at ff, -40 C (design notes).
+     - switch_forward on the tone bench.
+     - Open, listed with its figure.
+   * - R21
+     - The control register's bit count, cleared by CSB, races the load on CSB's rising edge.
+     - Minor
+     - The count restarts with the first SCK of a frame; the bench sends 4, 5, 6 and 13 bits.
+     - logic_bench.
+     - Open: the logic is not built (listed).
+   * - R22
+     - Narrowing at 4 MHz cuts the slew to about 6 V/us until the clock drops.
+     - Minor
+     - The datasheet gives the order of a mode change.
+     - The datasheet.
+     - Open: the datasheet is not built (listed).

@@ -162,6 +162,13 @@ test settle-3 {a step of the wrong sign is refused} -setup {
     settle::measure [wave::read $path] v(v1) v(p1) v(p1e) 1.8 0.4
 } -output "step_v = -0.4000\n" -returnCodes error -match glob -result {*moved -0.4000 V*}
 
+test settle-4 {a falling 0.4 V step settles in the same 70.3 ns} -setup {
+    set path [makeFile {} falling.txt]
+    write_step $path -0.4
+} -body {
+    format %.1f [expr {1e9 * [lindex [settle::measure [wave::read $path] v(v1) v(p1) v(p1e) 1.8 -0.4] 0]}]
+} -output "step_v = -0.4000\n" -result 70.3
+
 # TRIM SEARCH
 # Synthetic ladder: R = 1 + step * code, I = 1/R^2 (falling) or the mirror image (rising).
 # The target lies 0.9 of a step above code 5, so the nearest code is 6; a plain successive

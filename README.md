@@ -56,12 +56,22 @@ make switches                   # switch on-resistance at ss, 1.62 V, -40 and 85
 make test                       # tcltests, signoff run on every configuration, signoff/pending
 ```
 
-CORNER is tt, ss or ff and MODE is fast (wide, 4 MHz) or slow (narrow, 1 MHz). Every target
-prints whether its figures come from the schematic, the extracted core or the model. `make
-layout`, `make lvs`, `make model` and `make datasheet` are not built yet and stop with a
-message. `make caps` types out the capacitor arrays again from cells/caps.tcl.
+```
+make layout                     # bias and op-amp drawn by layout/core.tcl into build/layout
+make lvs                        # signoff extract: LVS of both cells, extracted netlists in build/extracted
+make crossings                  # each block's shortest bench at the crossings, into doc/crossings.md
+```
 
-The test command is `make test`, which is what .ci/run calls after it installs its packages.
+CORNER is tt, ss or ff and MODE is fast (wide, 4 MHz) or slow (narrow, 1 MHz). Every target
+prints whether its figures come from the schematic, the extracted core or the model. Once `make
+layout` has run, every bench simulates the extracted bias and op-amp. `make model` and `make
+datasheet` are not built yet and stop with a message. `make caps` types out the capacitor arrays
+again from cells/caps.tcl, and `klayout -zz -r doc/plots/core_layout.py` draws
+doc/core_layout.png from the built GDS.
+
+The test command is `make test`, which is what .ci/run calls after it installs its packages. It
+draws the core, runs the tcltests, runs `signoff run` on signoff/dulbq.toml and
+signoff/core.toml side by side, and prints signoff/pending.
 
 ## Tools
 
@@ -69,7 +79,9 @@ The test command is `make test`, which is what .ci/run calls after it installs i
 |---|---|
 | signoff | The project's sign-off command. `signoff run` judges every row of the specification over the corners and mismatch. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, `SIGNOFF FAIL` that something else failed. |
 | ngspice 45 | every bench |
-| sky130A PDK under $PDK_ROOT | nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po and their corners |
+| sky130A PDK under $PDK_ROOT | nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po and their corners, Magic's device generators |
+| Magic 8.3 | draws the core from layout/core.tcl; signoff extracts it |
+| KLayout | DRC inside signoff, and the picture of the core |
 | tclsh 8.6 with tcllib | measurements, the trim search, tcltest |
 | GNU make | the targets above |
 
@@ -92,6 +104,7 @@ The test command is `make test`, which is what .ci/run calls after it installs i
 | cells | one block a file: bias, opamp, tgate, bootsw, nsw, clkgen, the generated capacitor arrays and the top dulbq.spice |
 | benches | sign-off decks and the trim and start-up command benches |
 | meas | measurements and the trim search in Tcl |
+| layout | the Magic Tcl that draws the bias and the op-amp |
 | tests | tcltests, their cases and the planted faults |
 | signoff | the configuration, the locked limits and the pending list |
-| doc | design notes, the review table and recorded sweeps |
+| doc | design notes, the review table, the crossings and recorded sweeps |

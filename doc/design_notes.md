@@ -39,12 +39,73 @@ Each entry is a failure seen in a simulation, with its cause and the fix that wa
   floats.
 - Fix: a 72 fF MIM from the bottom plate to VSS holds the dip under 0.1 V.
 
+## Nulling device limited the Miller current
+- Seen: with its gate held by the replica, the nulling nfet XMz (20/0.5) carried at most 1.44 ib
+  at ss and 1.6 ib at tt from comp to first, with 0.6 V across it (a DC sweep of a copy of the
+  device at each corner). The Miller capacitor must carry up to the 3 ib tail current. Falling and
+  narrow steps were slower than rising wide ones: at tt the settle bench read 46 ns falling, 182 ns
+  rising and 138 ns falling in the narrow mode.
+- Cause: the replica diode XMzr (12/0.6) was only half the nulling device's W/L, and both ran in
+  weak inversion, so the nulling device saturated at about twice the replica's current.
+- Fix: XMzr is 3/0.5 and XMz 12/0.5 with two fingers, a 1:4 ratio at equal length, so XMz
+  saturates at 3.8 to 4.5 ib with 0.2 V across it at every corner and mode. The replica's higher
+  overdrive lifts the nulling gate to 1.43 V at ss, -40 C, 1.62 V (budget 1.45 V). The nulling
+  resistance fell from 3.07 to 1.72 kohm at tt, wide, and the worst phase margin from 73.6 to 62.6
+  degrees (ff, narrow, -40 C), against 55. At tt the settle bench now reads 50 ns rising, 38 ns
+  falling, 157 ns rising and 106 ns falling in the narrow mode. A first try with XMzr at 4/0.5 and
+  XMz unchanged gave 60.3 degrees, too close to the limit once drawn.
+
+## Bootstrapped switch's precharge pfet forward biased
+- Seen: in the tone bench at ff, 85 C, 1.98 V the top plate of the bootstrap capacitor fell to
+  1.57 V at every turn-off (1.34 V in the first cycle), which forward biased the precharge pfet's
+  drain at VDD against its well on top by 0.39 V. The gate-discharge node mid floated up to 2.24 V
+  while the switch was on, so XMDIS saw 2.33 V drain to source.
+- Cause: bot is reset to VSS before top is recharged, so top falls to the capacitor's voltage,
+  which charge sharing with the boosted gate leaves at 0.86 VDD. mid had no driver while the switch
+  was on and leaked up towards the boosted gate.
+- Attempts, each run on the tone bench at ff, ss and tt (wide) with every device's terminals read:
+  1. bot's reset held back behind a series nfet gated by pass: the node between the two nfets
+     floated and was pulled to -0.38 V at turn-on;
+  2. the capacitor doubled to 392 fF, and mid driven as an inverter of onb (XMKEEP): forward bias
+     0.19 to 0.30 V, now at XMCAS, because the gate still fell below mid at turn-off;
+  3. mid discharged faster than bot is reset, with 20 fF on mid: forward bias 0.14 V;
+  4. XMSTART's body moved to bot and XMPRE widened to 2 um: forward bias 0.12 V.
+- Fix: attempts 2 to 4 together. What is left is 1.991 to 1.994 V across XMSTART and the
+  transmission gates at ff, 11 to 14 mV over VDD, from the clock edges' feedthrough. Clock drivers
+  of twice the width and a wider XMOFF moved it by under 1 mV.
+- The tone runs also showed 0.15 V of point-to-point ringing on the clock nets after each edge,
+  which the trapezoidal method makes on stiff nodes. The tone bench now runs with gear.
+
+## Summing node dips below VSS
+- Seen: at the start of phase 1 sum1 dips to -0.28 V at ff (r2 to -0.20 V), which forward biases
+  the junctions of the summing-node nfets by as much and puts 2.26 V between the gate and the
+  drain of the nfet that joins r1 to sum1.
+- Cause: ca, cb and cd switch their signal plates together while the op-amp side is floating or
+  just connected, and cd's plate is joined to v1 itself, which drops from 0.80 to 0.50 V. The
+  op-amp cannot hold its input during the first nanoseconds.
+- Attempt: the early phases were made the early tap itself, so that they rose two stages ahead of
+  their phase and the op-amp side closed before the signal plates moved. r2's dip fell to
+  -0.12 V but sum1's stayed at -0.25 to -0.29 V, because the dip now came on sum1 directly when p1
+  rose. The settle bench's step grew to 0.412 V at ff, -40 C, outside its 2% guard, where the
+  phase-2 to early-phase gap had shrunk to 1.7 ns. The change was taken back, and the early phases
+  are again the AND of the early tap and their phase.
+- Open: switch_forward and switch_stress are listed in signoff/pending with their figures.
+
+## Narrow runs cost more than wide ones
+- Seen: one narrow tone run at tt took 205 s on a quiet machine with the transient's largest step
+  fixed at 1 ns, and gave -3.0324 dB.
+- Fix: the largest step is a 250th of the clock period in the tone and response benches (4 ns in
+  the narrow mode) and a thousandth in the settle bench. Run side by side under the same load, the
+  narrow tone run took 28.7 minutes with a 1 ns step and 23.1 minutes with 4 ns, at -3.0333 and
+  -3.0332 dB, with 174,000 and 87,000 time points. The saving is smaller than the step ratio
+  because the clock edges set the step for most of the run.
+
 ## Open items seen in block runs
-- The op-amp's falling 0.4 V step in the integrating-phase load ran at 22 V/us at tt and
-  20.6 V/us at ss, under the 25 V/us budget. It fits linear settling at the 26 MHz loop
-  crossover rather than slewing. The settle row is met at every corner.
-- With its input at the full 1.25 V at ss and -40 C, the bootstrapped switch's gate-discharge
-  cascode sees 1.77 V gate to source at turn-off, above VDD plus 0.1 V. Over the signal range of
-  0.15 to 1.05 V no device exceeds it.
+- The nulling gate's 1.45 V budget holds at the reset code on the locked corners (1.435 V at ss,
+  -40 C, 1.62 V). At ss fets with res low it reads 1.466 V, and with the trim at code 0000 up to
+  1.506 V, where the replica source's 0.11 V drop reaches its saturation voltage. No row fails
+  there.
+- The nulling resistance is 3 to 4 times 1/gm of XM6 in the wide mode and 2.2 to 2.7 times in the
+  narrow mode, where the nulling device nears weak inversion. The phase margin holds in both.
 - The clock generator's early phase's advance falls to 1.03 ns at ff, -40 C and 1.98 V, a crossing
   outside the three locked corners.
