@@ -9,7 +9,7 @@
 .param fs={4e6/(1+3*narrow)}
 .param vcm=0.6
 .param step={0.4*direction}
-.param preroll=24
+.param preroll=12
 .param hold={4/fs}
 .param tstep={(preroll+0.5)/fs+30n}
 .param tphase={(preroll+1)/fs}

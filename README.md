@@ -20,32 +20,43 @@ signal is referred to the 0.6 V ground VCM, which comes from outside.
 
 ## Results
 
-From `signoff run signoff/dulbq.toml` (its spec/table.md) on the schematic: every block as
-transistors with junction areas and estimated wire loads, no drawn core yet. Worst value over
-the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and
-cap low), both modes and the listed temperatures.
+From `signoff run signoff/dulbq.toml` and `signoff run signoff/core.toml` (each run's
+spec/table.md and spec/values.csv). The bias and both op-amps are drawn in Magic and simulated
+from their extracted netlists in every row; the switches, clock generator and capacitor arrays
+are schematics with junction areas and estimated wire loads. "Extracted core" marks rows whose
+bench holds only the bias and op-amps, "extracted core in the filter" rows that also hold the
+schematic blocks. Worst value over the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap
+high) and ff (1.98 V, 85 C, res and cap low), both modes and the listed temperatures.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Gain at fs/20, 0.5 Vpp | -3.4 to -2.6 dB | -3.034 dB | ff, wide | schematic |
-| Gain at fc/4 (passband, tt) | -0.3 to 0.3 dB | -0.019 dB | tt, narrow | schematic |
-| Gain at 4 fc (stopband) | at most -20 dB | -23.08 dB | ss, narrow | schematic |
-| Op-amp DC gain | at least 66 dB | 72.3 dB | ss, wide, 85 C | schematic |
-| Phase margin, worse of both phases | at least 55 deg | 73.6 deg | ff, narrow, 85 C | schematic |
-| Integrator settling to 0.1% of 0.4 V | at most 110 ns | 76.1 ns | ss, -40 C | schematic |
-| Bias error after trim | at most 5% | 3.6% | ff, 1.62 V | schematic |
-| Bias spread before trim (reported) | none | -13.8% to +21.5% | ss, ff | schematic |
-| Bias drift, -40 to 85 C (reported) | none | -17.4% | ff, 1.62 V | schematic |
-| Op-amp offset sigma, 30 samples | at most 5 mV | 3.39 mV | tt | schematic |
-| Power, wide | at most 2.5 mW | 0.563 mW | tt | schematic |
-| Power, narrow | at most 0.7 mW | 0.152 mW | tt | schematic |
-| Start-up after a 10 us ramp | at most 10 us | 1.92 us | ss, narrow | schematic |
+| Gain at fs/20, 0.5 Vpp | -3.4 to -2.6 dB | -3.035 dB | ff, wide | extracted core in the filter |
+| Gain at fc/4 (passband, tt) | -0.3 to 0.3 dB | -0.018 dB | tt, narrow | extracted core in the filter |
+| Gain at 4 fc (stopband) | at most -20 dB | -23.08 dB | ss, narrow | extracted core in the filter |
+| Op-amp DC gain | at least 66 dB | 72.3 dB | ss, wide, 85 C | extracted core |
+| Phase margin, worse of both phases | at least 55 deg | 62.8 deg | ff, narrow, -40 C | extracted core |
+| Phase margin of the drawn core (core_pm) | at least 55 deg | 62.8 deg | ff, narrow, -40 C | extracted core |
+| Integrator settling to 0.1% of 0.4 V, rising | at most 110 ns | 71.8 ns | ss, -40 C | extracted core in the filter |
+| Settling, falling step (own row) | at most 110 ns | 53.1 ns | ss, 85 C | extracted core in the filter |
+| Settling, narrow mode at 1 MHz, both steps (own row) | at most 440 ns | 241.8 ns | ss, rising, -40 C | extracted core in the filter |
+| Bias error after trim | at most 5% | 3.2% | ff, 1.62 V | extracted core |
+| Bias spread before trim (reported) | none | -14.1% to +21.9% | ss, ff | extracted core |
+| Bias drift, -40 to 85 C (reported) | none | -17.4% | ss, 1.62 V | extracted core |
+| Op-amp offset sigma, 30 samples | at most 5 mV | 3.62 mV | tt | extracted core |
+| Power, wide | at most 2.5 mW | 0.564 mW | tt | extracted core in the filter |
+| Power, narrow | at most 0.7 mW | 0.153 mW | tt | extracted core in the filter |
+| Start-up after a 10 us ramp | at most 10 us | 0.41 us | ss, narrow | extracted core |
+| Switch stress, any two terminals (own row) | at most 1.98 V | 2.23 V, unmet | ff, narrow | extracted core in the filter |
+| Switch junction forward bias (own row) | at most 0.2 V | 0.29 V, unmet | ff, narrow | extracted core in the filter |
+| DRC, LVS of bias and op-amp | 0 errors, match | 0 errors, match | | drawn core |
 | Model against transistors | at most 0.25 dB | not built | | |
 | SNDR at 0.5 Vpp (stretch) | at least 60 dB | not built | | |
 | Control logic bench and flow | 0 failures, 0 violations, slack at least 0 | not built | | |
 
-Rows not met yet, and parts not built yet, are listed in signoff/pending, which the tests
-print.
+The two switch rows miss because the summing nodes dip below VSS at the start of phase 1 (design
+notes). Rows not met yet, and parts not built yet, are listed in signoff/pending, which the tests
+print. The crossings outside CI are in doc/crossings.md, and the drawn core is pictured in
+doc/core_layout.png.
 
 ## Use
 
