@@ -46,17 +46,17 @@ Xint2 vdd ib_b1 cm opamp_loop cf={units_ci2*cunit} cin={units_cc*cunit+cpar} cou
 Xhold2 vdd ib_b2 cm opamp_loop cf={units_ci2*cunit} cin={cpar} cout={units_cb*cunit+1p+cwire}
 
 * NULLING FET THRESHOLD
-* Device names change in extracted netlists, so the threshold of the nulling
-* nfet is read from this copy of it (same size, body to source, zero VDS).
-Enull null_gate 0 xint1.xop.nullgate xint1.xop.first 1
-XMnull 0 null_gate 0 0 sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+* A bench copy of the nulling nfet (same size, body to source) as a diode at 0.1 uA per square
+* gives the threshold as a net, because the drawn op-amp's devices are renumbered on extraction.
+Inull 0 null_vt 2.4u
+XMnull null_vt null_vt 0 0 sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 .control
 set num_threads=1
 op
 
 * OPERATING POINT
-let null_vth = @m.xmnull.msky130_fd_pr__nfet_01v8[vth]
+let null_vth = v(null_vt)
 foreach inst xint1 xhold1 xint2 xhold2
   let tail_vsd_{$inst} = v(vdd) - v({$inst}.xop.tail)
   let replica_vsd_{$inst} = v(vdd) - v({$inst}.xop.nullgate)
