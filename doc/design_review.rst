@@ -79,7 +79,8 @@ control logic.
        target, and prints the start-up branch current once started.
      - The fault tests/faults/startup_kick_off.patch must fail spec:startup. 100 ns and 1 ms
        ramps were run once in the bias block's own benches at code 1000.
-     - Closed for the row and the fault. ``make crossings`` is not built yet (listed).
+     - Closed for the row and the fault. ``make crossings`` runs the start-up with 100 ns and 1 ms
+       ramps at ss and ff in both modes (doc/crossings.md).
    * - R8
      - At the reset code the constant-gm current at ss and -40 C was estimated at 0.55 to 0.7 of
        nominal, so the slew is 12 to 15 V/us.

@@ -36,9 +36,9 @@ high) and ff (1.98 V, 85 C, res and cap low), both modes and the listed temperat
 | Op-amp DC gain | at least 66 dB | 72.3 dB | ss, wide, 85 C | extracted core |
 | Phase margin, worse of both phases | at least 55 deg | 62.8 deg | ff, narrow, -40 C | extracted core |
 | Phase margin of the drawn core (core_pm) | at least 55 deg | 62.8 deg | ff, narrow, -40 C | extracted core |
-| Integrator settling to 0.1% of 0.4 V, rising | at most 110 ns | 71.8 ns | ss, -40 C | extracted core in the filter |
-| Settling, falling step (own row) | at most 110 ns | 53.1 ns | ss, 85 C | extracted core in the filter |
-| Settling, narrow mode at 1 MHz, both steps (own row) | at most 440 ns | 241.8 ns | ss, rising, -40 C | extracted core in the filter |
+| Integrator settling to 0.1% of 0.4 V, rising | at most 110 ns | 70.7 ns | ss, -40 C | extracted core in the filter |
+| Settling, falling step (own row) | at most 110 ns | 53.3 ns | ss, 85 C | extracted core in the filter |
+| Settling, narrow mode at 1 MHz, both steps (own row) | at most 440 ns | 237.0 ns | ss, rising, -40 C | extracted core in the filter |
 | Bias error after trim | at most 5% | 3.2% | ff, 1.62 V | extracted core |
 | Bias spread before trim (reported) | none | -14.1% to +21.9% | ss, ff | extracted core |
 | Bias drift, -40 to 85 C (reported) | none | -17.4% | ss, 1.62 V | extracted core |
@@ -70,7 +70,7 @@ make test                       # tcltests, signoff run on every configuration, 
 ```
 make layout                     # bias and op-amp drawn by layout/core.tcl into build/layout
 make lvs                        # signoff extract: LVS of both cells, extracted netlists in build/extracted
-make crossings                  # each block's shortest bench at the crossings, into doc/crossings.md
+make crossings                  # each block's shortest bench at the crossings, into doc/crossings.md (about an hour on 3 cores)
 ```
 
 CORNER is tt, ss or ff and MODE is fast (wide, 4 MHz) or slow (narrow, 1 MHz). Every target

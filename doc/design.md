@@ -66,15 +66,37 @@ the summing-node side single nfets (nsw).
 | XM3, XM4 | 8/1 | NMOS mirror |
 | XM6 | 120/0.6 | second stage, weak inversion |
 | XMPb, XMPt, XMP7 | 18, 54, 180 / 0.6 | ib diode, 3x tail, 10x second-stage load |
-| XM6r, XMzr | 12/0.6 | replica of the second stage and the diode that sets the nulling gate |
-| XMz | 20/0.5 | triode nulling resistor, about 6/gm of XM6 |
+| XM6r | 12/0.6 | replica of the second stage |
+| XMzr | 3/0.5 | diode that sets the nulling gate, a quarter of XMz |
+| XMz | 12/0.5, two fingers | triode nulling resistor, 3 to 4/gm of XM6 wide, 2 to 3 narrow |
 | XCc | 19 x 19 MIM | 0.72 pF Miller capacitor |
 
 The nulling nfet's gate comes from a replica of the second stage at its current density (one
 tenth of its width and current), with a diode-connected nfet stacked on it, so the nulling resistance
-follows 1/gm of XM6 in both modes and over temperature. XMz and XMzr need an isolated p-well
-with body at source. At ss, -40 C and 1.62 V the nulling gate sits at 1.35 V. Each op-amp
-draws 150 uA in the wide mode and a quarter of that in the narrow mode.
+follows 1/gm of XM6 in both modes and over temperature. XMz has four times XMzr's W/L at the
+same length, so on a large step it can carry 4 ib, more than the 3 ib tail that the Miller
+capacitor must pass. XMz and XMzr each sit in an isolated p-well with body at source. At ss,
+-40 C and 1.62 V the nulling gate sits at 1.43 V. Each op-amp draws 150 uA in the wide mode and
+a quarter of that in the narrow mode.
+
+## Drawn core
+
+layout/core.tcl draws the bias and the op-amp in Magic from the kit's device generators
+(layout/bias.tcl and layout/opamp.tcl), and `make layout` writes their GDS into build/layout.
+In the op-amp the input pair is two rows of six fingers (D A A B B D over D B B A A D) and the
+NMOS mirror two rows of four (D A B D over D B A D), with dummies at the ends, so each pair
+shares one centroid. XMz and XMzr each have their own deep n-well, with the ring on VDD and the
+p-well tied to the device's source. In the bias the main resistor and the trim segments lie side
+by side as parallel strips with a dummy strip at each end, and the output sink legs are matched
+in one row. The bias is 104 x 99 um and the op-amp 50 x 45 um. The extracted wiring adds
+about 0.53 pF to the bias and 0.29 pF to the op-amp. The op-amp's GBW falls 5 to 6% on
+extraction, mostly from 33 fF between comp and out, and its phase margin does not move.
+
+![Drawn core: bias (left) and op-amp (right)](core_layout.png)
+
+The bootstrapped switch's capacitor is 392 fF, so its top plate stays within 0.12 V of VDD at
+turn-off, and its gate-discharge node is driven by an inverter of onb so that it never floats
+above VDD (design notes).
 
 ## Bias
 

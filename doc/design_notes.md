@@ -100,6 +100,15 @@ Each entry is a failure seen in a simulation, with its cause and the fix that wa
   -3.0332 dB, with 174,000 and 87,000 time points. The saving is smaller than the step ratio
   because the clock edges set the step for most of the run.
 
+## Trim misses 5% with ladder mismatch
+- Seen: in the fixed-seed mismatch run of `make crossings` the trimmed bias ends 5.06% and 5.87% off
+  in 2 of 4 samples at tt, 1.98 V. At ff all 8 figures are met (worst 4.97%).
+- Cause: one ladder step moves the current by 4 to 5%, so the search can leave up to about half a
+  step, and the supply adds about 1.8%. The segments' mismatch is not in the locked row, which runs
+  without it.
+- Open: listed in signoff/pending as trim_mismatch. A finer step needs a fifth trim bit or a
+  smaller untrimmed spread.
+
 ## Open items seen in block runs
 - The nulling gate's 1.45 V budget holds at the reset code on the locked corners (1.435 V at ss,
   -40 C, 1.62 V). At ss fets with res low it reads 1.466 V, and with the trim at code 0000 up to
