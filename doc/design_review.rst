@@ -264,3 +264,57 @@ Second review
      - The datasheet gives the order of a mode change.
      - The datasheet.
      - Open: the datasheet is not built (listed).
+
+Review of the second changes
+----------------------------
+
+The repairs above (nulling sizes, the bootstrapped switch, the early phases that were tried and
+taken back) and the drawn core were read once more in the same way, with short ngspice runs of
+copies of the blocks and tone runs at ss and ff in both modes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 20 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - sum1 still dips to -0.25 to -0.29 V at ss and ff with the early phases rising ahead of
+       their phase, so switch_forward misses at ss and ff and switch_stress at ff.
+     - Serious
+     - None yet. The rows are listed in signoff/pending with their figures, and the early-phase
+       change was taken back.
+     - switch_stress and switch_forward on the tone bench.
+     - Open, listed.
+   * - D2
+     - The nulling gate reads 1.466 V at ss, -40 C, 1.62 V with res low and up to 1.506 V at code
+       0000, over the 1.45 V budget, with the replica source near its saturation voltage.
+     - Minor
+     - Written in the design notes. No row fails there, and the crossings hold the phase margin.
+     - opamp_ac at the ss_rc_low crossing (doc/crossings.md).
+     - Open, noted.
+   * - D3
+     - The nulling resistance is 3 to 4/gm of XM6 wide and 2.2 to 2.7/gm narrow, not the same
+       multiple in both modes.
+     - Minor
+     - The op-amp's comments and the design notes state the ratio by mode.
+     - opamp_pm in both modes.
+     - Closed.
+   * - D4
+     - With the early phases rising ahead, the gap from p2 falling to p1e rising was 1.68 ns at ff,
+       -40 C, 1.98 V.
+     - Minor
+     - Moot: the early phases again rise after their phase.
+     - settle at ff, -40 C.
+     - Closed.
+   * - D5
+     - mid leads the bootstrapped gate by up to 0.2 V in the first cycle after start, 3 mV once
+       running.
+     - Minor
+     - None needed. The stress rows are judged over the recorded periods after the start.
+     - The review's switch bench at ss, -40 C.
+     - Closed.
