@@ -424,15 +424,15 @@ proc crossings::figure_table {records} {
 }
 
 # Markdown text wrapped at 100 columns. A bullet's lines hang under its text.
-proc crossings::wrap {text {lead ""}} {
-    set indent [string repeat " " [string length $lead]]
+proc crossings::wrap {text {bullet ""}} {
+    set indent [string repeat " " [string length $bullet]]
     set lines {}
-    set line $lead
+    set line $bullet
     foreach word [regexp -all -inline {\S+} $text] {
-        if {$line ne $lead && $line ne $indent && [string length "$line $word"] > 100} {
+        if {$line ne $bullet && $line ne $indent && [string length "$line $word"] > 100} {
             lappend lines $line
             set line "$indent$word"
-        } elseif {$line eq $lead || $line eq $indent} {
+        } elseif {$line eq $bullet || $line eq $indent} {
             append line $word
         } else {
             append line " $word"
