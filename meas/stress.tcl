@@ -81,3 +81,20 @@ proc stress::worst {data devices nets {from 0}} {
     }
     return [list $terminal $forward $terminal_at $forward_at]
 }
+
+# INSTANCES OF A CELL
+# Number of subcircuit instance lines in a netlist file that place cell, so that a table of
+# switches written out elsewhere can be checked against the netlist.
+proc stress::count_instances {path cell} {
+    if {![file exists $path]} {error "stress: no netlist file $path"}
+    set in [open $path r]
+    set text [read $in]
+    close $in
+    set count 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [lindex [split $line \$] 0]]
+        if {[llength $words] < 2 || ![string match -nocase x* [lindex $words 0]]} continue
+        if {[string equal -nocase [lindex $words end] $cell]} {incr count}
+    }
+    return $count
+}

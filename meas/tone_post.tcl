@@ -26,6 +26,15 @@ set switches {
 }
 set inner {gate top bot pass mid}
 
+# A switch added to the filter but not to the table above would go unjudged.
+foreach cell {bootsw tgate nsw} {
+    set placed [stress::count_instances [file join cells dulbq.spice] $cell]
+    set listed [llength [lsearch -all -exact $switches $cell]]
+    if {$placed != $listed} {
+        error "tone: cells/dulbq.spice places $placed $cell, the stress table lists $listed"
+    }
+}
+
 # Judged over the recorded tone periods, after the start from the initial conditions.
 set record [wave::read [file join $dir switches.txt]]
 set from [lindex [wave::column $record v(win0)] 0]

@@ -94,4 +94,15 @@ test stress-9 {a garbled record fails} -setup {
     wave::read $path
 } -returnCodes error -match glob -result {*is not a number*}
 
+# INSTANCE COUNT
+test stress-10 {the filter places four of each switch} -body {
+    set netlist [file join $root cells dulbq.spice]
+    list [stress::count_instances $netlist bootsw] [stress::count_instances $netlist tgate] \
+        [stress::count_instances $netlist nsw] [stress::count_instances $netlist nokit_switch]
+} -result {4 4 4 0}
+
+test stress-11 {a missing netlist fails} -body {
+    stress::count_instances [file join [temporaryDirectory] none.spice] nsw
+} -returnCodes error -match glob -result {*no netlist file*}
+
 cleanupTests
