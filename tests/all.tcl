@@ -12,6 +12,8 @@ set here [file dirname [file normalize [info script]]]
 set scratch [file join [file dirname $here] build tcltest]
 file mkdir $scratch
 tcltest::configure -testdir $here -tmpdir $scratch -singleproc 1 {*}$argv
-tcltest::runAllTests
+# A test file that stops with an error counts as a failure, whatever its tests counted
+set broken [tcltest::runAllTests]
 puts "tcltest: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+if {$broken && !$failed} {puts "tcltest: a test file stopped with an error"}
+exit [expr {$failed > 0 || $broken}]
