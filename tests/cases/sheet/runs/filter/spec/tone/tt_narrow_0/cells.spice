@@ -1,0 +1,10 @@
+* The cells of the bench
+* bias, extracted by Magic
+.subckt bias vdd vss
+.ends
+* opamp, extracted by Magic
+.subckt opamp vdd vss
+.ends
+* clkgen
+.subckt clkgen clk p1 p2
+.ends
