@@ -40,7 +40,8 @@ crossings:
 # PLOTS FOR THE DOCS
 plots: switches
 	signoff sim $(CONFIG) tone --corner tt --at narrow=0
-	gnuplot -e "record='$(TONE_RECORD)'; output='doc/tone_tt_wide.png'" doc/plots/tone.gp
+	label="make plots, $$(tclsh doc/datasheet.tcl source build/signoff/dulbq.sim.tone tone)" && \
+	  gnuplot -e "record='$(TONE_RECORD)'; output='doc/tone_tt_wide.png'; label='$$label'" doc/plots/tone.gp
 	gnuplot -e "cold='build/switches/ss_-40/ron.txt'; hot='build/switches/ss_85/ron.txt'; output='doc/switches.png'" doc/plots/switches.gp
 
 # CAPACITOR ARRAYS
@@ -83,8 +84,36 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-model datasheet:
+model:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+# DATASHEET
+# Figures come from the last full sign-off runs in build/signoff. The response plot waits for the
+# model's sweep, and the datasheet says so while it is missing.
+SHEET_RUN := build/signoff/dulbq
+SHEET_CORE := build/signoff/core
+SHEET_TONE := $(SHEET_RUN)/spec/tone/tt_narrow_0/tone.txt
+SWEEP_WIDE := build/datasheet/sweep_wide.txt
+SWEEP_NARROW := build/datasheet/sweep_narrow.txt
+
+datasheet:
+	@tclsh doc/datasheet.tcl runs
+	@command -v gnuplot >/dev/null || { echo "make datasheet: gnuplot is not installed (apt-get install gnuplot-nox)" >&2; exit 1; }
+	@test -f $(SHEET_TONE) || { echo "make datasheet: no tone record $(SHEET_TONE) in the sign-off run" >&2; exit 1; }
+	label=$$(tclsh doc/datasheet.tcl label $(SHEET_RUN) tone) && \
+	  gnuplot -e "record='$(SHEET_TONE)'; output='doc/tone_tt_wide.png'; label='$$label'" doc/plots/tone.gp
+	tclsh doc/datasheet.tcl layout $(SHEET_CORE)
+	klayout -zz -r doc/plots/core_layout.py
+	@if [ -f model/sweep.tcl ]; then \
+	  mkdir -p build/datasheet && \
+	  echo "tclsh model/sweep.tcl 0 $(SWEEP_WIDE)" && tclsh model/sweep.tcl 0 $(SWEEP_WIDE) && \
+	  echo "tclsh model/sweep.tcl 1 $(SWEEP_NARROW)" && tclsh model/sweep.tcl 1 $(SWEEP_NARROW) && \
+	  tclsh doc/datasheet.tcl sweep $(SWEEP_WIDE) 0 && tclsh doc/datasheet.tcl sweep $(SWEEP_NARROW) 1 && \
+	  gnuplot -e "wide='$(SWEEP_WIDE)'; narrow='$(SWEEP_NARROW)'; output='doc/response.png'" doc/plots/response.gp; \
+	else \
+	  echo "make datasheet: model/sweep.tcl is not built yet, so the response plot is left out"; \
+	fi
+	tclsh doc/datasheet.tcl
 
 clean:
 	rm -rf build
