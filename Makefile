@@ -83,7 +83,16 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-model datasheet:
+# MODEL AGAINST THE TRANSISTORS
+model: check-corner check-mode
+	@echo "model bench, corner $(CORNER), mode $(MODE) (narrow=$(NARROW))"
+	@echo "  from block runs on the extracted core (bias, op-amp with integrator 1's load): a0_db, gbw_mhz, slew_v_us, noise_nv_rthz (a .noise estimate)"
+	@echo "  from a run of one capacitor unit and the unit counts in the netlist: cunit_ff, units_*"
+	@echo "  from the whole filter with the extracted core: tone_gain_fc_db"
+	@echo "  from the model in Icarus, fed by the above: gain_fc_db, sndr_db; err_db compares the two gains"
+	signoff sim $(CONFIG) model --corner $(CORNER) --at narrow=$(NARROW)
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

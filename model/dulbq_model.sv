@@ -8,10 +8,21 @@ module dulbq_model #(
     parameter real CD  = 5.0,
     parameter real CI2 = 11.0,
     parameter real CC  = 3.0,
+    parameter real CUNIT = 248.65e-15,   // F
+    parameter real CPAR = 0.1e-12,       // each summing node, F
     parameter real IBIAS_WIDE = 10e-6,   // op-amp bias at code 1000, A
     parameter real NARROW_RATIO = 0.25,
     parameter real TRIM_STEP = 0.037,    // share of R per code step
-    parameter real CURRENT_EXPONENT = 1.2
+    parameter real CURRENT_EXPONENT = 1.2,
+    parameter real A0_DB = 74.0,
+    parameter real GBW_HZ = 40e6,        // loaded, at code 1000 in mode REF_NARROW
+    parameter real SLEW_V_PER_S = 25e6,  // at code 1000 in mode REF_NARROW
+    parameter real NOISE_V_RTHZ = 25e-9, // op-amp input-referred thermal noise, estimated by .noise
+    parameter integer REF_NARROW = 0,
+    parameter real GAP_S = 4e-9,         // non-overlap between the phases
+    parameter real TEMP_C = 27.0,
+    parameter integer NOISE = 0,
+    parameter integer SEED = 1
 ) (
     input  logic       clk,              // phase 1 while high
     input  logic       narrow,
@@ -21,30 +32,116 @@ module dulbq_model #(
     output real        vout              // valid at the end of phase 2
 );
 
-    // BIAS SEEN BY THE OP-AMPS
-    real resistance_ratio;
-    real ibias_a;
+    localparam real PI = 3.141592653589793;
+    localparam real BOLTZMANN = 1.380649e-23;
 
-    always_comb begin
-        resistance_ratio = 1.0 + TRIM_STEP * ($itor(trim) - 8.0);
-        ibias_a = IBIAS_WIDE * (narrow ? NARROW_RATIO : 1.0) * resistance_ratio ** (-CURRENT_EXPONENT);
-    end
+    // BIAS SEEN BY THE OP-AMPS
+    // GBW and slew follow the bias current, scaled from the figures given at code 1000.
+    function automatic real bias_law(input logic mode, input logic [3:0] code);
+        return IBIAS_WIDE * (mode ? NARROW_RATIO : 1.0)
+               * (1.0 + TRIM_STEP * ($itor(code) - 8.0)) ** (-CURRENT_EXPONENT);
+    endfunction
+
+    real ibias_a;
+    real gbw_hz;
+    real slew_v_per_s;
+
+    assign ibias_a = bias_law(narrow, trim);
+    assign gbw_hz = GBW_HZ * ibias_a / bias_law(REF_NARROW[0], 4'b1000);
+    assign slew_v_per_s = SLEW_V_PER_S * ibias_a / bias_law(REF_NARROW[0], 4'b1000);
+
+    // CAPACITORS AND FEEDBACK FACTORS
+    localparam real ci1 = CI1 * CUNIT;
+    localparam real ca  = CA * CUNIT;
+    localparam real cb  = CB * CUNIT;
+    localparam real cd  = CD * CUNIT;
+    localparam real ci2 = CI2 * CUNIT;
+    localparam real cc  = CC * CUNIT;
+    localparam real g = 10.0 ** (-A0_DB / 20.0);   // 1 / A0
+
+    localparam real beta1 = (ci1 + cd) / (ci1 + cd + ca + cb + CPAR);
+    localparam real beta2 = ci2 / (ci2 + cc + CPAR);
+    localparam real beta2_hold = ci2 / (ci2 + CPAR);
+
+    // NOISE
+    integer seed = SEED;
+    real kt;
+
+    initial kt = BOLTZMANN * (TEMP_C + 273.15);
+
+    // Box-Muller on the seeded $random, because Icarus's $dist_normal returns integers.
+    function real gaussian();
+        real u1, u2;
+        u1 = ($unsigned($random(seed)) + 1.0) / 4294967297.0;
+        u2 = $unsigned($random(seed)) / 4294967296.0;
+        return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
+    endfunction
+
+    // kT/C of a switched capacitor as charge, once at its sampling and once at its transfer.
+    function real ktc_charge(input real c);
+        if (NOISE == 0) return 0.0;
+        return $sqrt(kt * c) * (gaussian() + gaussian());
+    endfunction
+
+    // Op-amp thermal noise at the output, sampled at the end of a phase with feedback factor beta.
+    function real opamp_noise(input real beta);
+        if (NOISE == 0) return 0.0;
+        return NOISE_V_RTHZ * $sqrt(PI * gbw_hz / (2.0 * beta)) * gaussian();
+    endfunction
+
+    // SETTLING
+    // Slews while the step exceeds slew times tau, then settles with the single pole of beta GBW.
+    function automatic real settle(input real start, input real target, input real beta, input real t);
+        real tau, step, size, direction, linear, t_slew;
+        tau = 1.0 / (2.0 * PI * beta * gbw_hz);
+        step = target - start;
+        size = step < 0.0 ? -step : step;
+        direction = step < 0.0 ? -1.0 : 1.0;
+        linear = slew_v_per_s * tau;
+        if (size <= linear) return target - step * $exp(-t / tau);
+        t_slew = (size - linear) / slew_v_per_s;
+        if (t < t_slew) return start + direction * slew_v_per_s * t;
+        return target - direction * linear * $exp(-(t - t_slew) / tau);
+    endfunction
+
+    // Charge held by an integrator's summing node while its output rests at y.
+    function automatic real held_charge(input real ci, input real y);
+        return (ci + g * (ci + CPAR)) * y;
+    endfunction
 
     // CHARGE TRANSFER
-    real v1 = 0.0;
-    real v2 = 0.0;
-    real sample_in = 0.0;
+    // Voltages are taken from VCM. y1 and y2 are the held outputs, which keep the share (1 - beta)
+    // of an error left at the end of the transfer: the rest stays on the input capacitors.
+    real y1 = 0.0;
+    real y2 = 0.0;
+    real v1 = 0.0;                       // integrator 1 at the end of phase 1, as cc samples it
+    real phase_s = 0.0;
+    realtime last_rise = -1.0;
 
     initial vout = 0.0;
 
-    always @(posedge clk) begin
-        v1 = (CI1 * v1 + CA * sample_in - CB * v2) / (CI1 + CD);
+    always @(posedge clk) begin : phase1
+        real u, seen_out, target, q_noise, v_end;
+        if (last_rise >= 0.0) phase_s = ($realtime - last_rise) * 1e-9 / 2.0 - GAP_S;
+        last_rise = $realtime;
+
+        u = vin - vcm;
+        seen_out = y2 + opamp_noise(beta2_hold);
+        q_noise = ktc_charge(ca) + ktc_charge(cb) + ktc_charge(cd);
+        target = (held_charge(ci1, y1) + ca * u - cb * seen_out + q_noise)
+                 / (ci1 + cd + g * (ci1 + cd + ca + cb + CPAR));
+        v_end = (phase_s > 0.0 ? settle(y1, target, beta1, phase_s) : target) + opamp_noise(beta1);
+        v1 = v_end;
+        y1 = target + (1.0 - beta1) * (v_end - target);
     end
 
-    always @(negedge clk) begin
-        sample_in = vin - vcm;
-        v2 = v2 + CC / CI2 * v1;
-        vout = vcm + v2;
+    always @(negedge clk) begin : phase2
+        real target, q_noise, v_end;
+        q_noise = ktc_charge(cc);
+        target = (held_charge(ci2, y2) + cc * v1 + q_noise) / (ci2 + g * (ci2 + cc + CPAR));
+        v_end = (phase_s > 0.0 ? settle(y2, target, beta2, phase_s) : target) + opamp_noise(beta2);
+        y2 = target + (1.0 - beta2) * (v_end - target);
+        vout = vcm + v_end;
     end
 
 endmodule

@@ -1,0 +1,180 @@
+# Model bench: block runs of this corner's op-amp, bias and unit capacitor, the transistor filter on
+# the corner tone, and the model in Icarus fed by the block runs.
+set root [pwd]
+source [file join $root meas model.tcl]
+source [file join $root model icarus.tcl]
+
+proc fail {message} {
+    regsub {^model: } $message {} message
+    puts stderr "model: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_NARROW SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)]} {fail "$name is not set"}
+}
+if {$env(SIGNOFF_NARROW) ni {0 1 0.0 1.0}} {fail "narrow is '$env(SIGNOFF_NARROW)', not 0 or 1"}
+set narrow [expr {int($env(SIGNOFF_NARROW))}]
+set dir $env(SIGNOFF_DIR)
+set fs [expr {4e6 / (1 + 3 * $narrow)}]
+set seed 1
+
+# Runs a deck from the project root, where the fixtures' own includes resolve, and returns its log.
+proc spice {name deck} {
+    global dir root
+    set path [file join $dir $name.sp]
+    set out [open $path w]
+    puts $out $deck
+    close $out
+    set log [file join $dir $name.log]
+    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
+        fail "ngspice failed on $name.sp ($message), see $log"
+    }
+    set text [figures::log $log]
+    if {[regexp -line {^.*([Ee]rror|[Aa]borted|[Tt]imestep too small).*$} $text line]} {
+        fail "ngspice reported '$line' in $log"
+    }
+    return $text
+}
+
+set header ".include $env(SIGNOFF_HEADER)"
+set netlist ".include $env(SIGNOFF_NETLIST)"
+
+# CAPACITOR ARRAYS AND THE CORE
+if {[catch {
+    set text [figures::log $env(SIGNOFF_NETLIST)]
+    set caps [model::capacitors $text]
+    set core extracted
+    foreach cell {bias opamp} {
+        if {![model::extracted $text [figures::log [file join $root cells $cell.spice]] $cell]} {set core schematic}
+    }
+} message]} {fail $message}
+
+# UNIT CAPACITOR AT THIS CORNER
+set deck "* model bench: one capacitor unit\n$header\n"
+append deck "Vunit top 0 dc 0 ac 1\n"
+append deck "XCunit top 0 sky130_fd_pr__cap_mim_m3_1 W=[dict get $caps w] L=[dict get $caps l]\n"
+append deck ".control\nset num_threads=1\nac lin 1 1meg 1meg\n"
+append deck "let cunit_ff = 1e15*imag(-i(vunit))/(2*pi*1e6)\nprint cunit_ff\n.endc\n.end\n"
+if {[catch {model::figure [spice unit $deck] cunit_ff 100 1000} cunit_ff]} {fail $cunit_ff}
+set cunit [expr {$cunit_ff * 1e-15}]
+
+# OP-AMP BLOCK RUNS
+# Both op-amps hang on one bias block. The first runs in opamp_ac's open loop with integrator 1's
+# integrating load, for the gain and the input-referred noise. The second is integrator 1 in its
+# integrating phase, stepped 0.6 V down and back through ca and cb, for the slew.
+set hold [expr {1e-6 * (1 + 3 * $narrow)}]
+set edge 100e-9
+set step_out 0.6
+set step_in [expr {$step_out * ([dict get $caps ci1] + [dict get $caps cd]) / ([dict get $caps ca] + [dict get $caps cb])}]
+set deck "* model bench: op-amp gain, noise and slew with integrator 1's load\n$header\n$netlist\n"
+append deck ".include [file join $root benches pins.spice]\n"
+append deck [string map [list @CUNIT $cunit @CI1 [dict get $caps ci1] @CD [dict get $caps cd] \
+    @CA [dict get $caps ca] @CB [dict get $caps cb] @CC [dict get $caps cc] @EDGE $edge \
+    @UP [expr {$edge + $hold}] @STEP $step_in] {
+.param cunit=@CUNIT cpar=0.1p cwire=0.05p
+.param cf={(@CI1+@CD)*cunit} cin={(@CA+@CB)*cunit} cout={@CC*cunit+cwire}
+.option sparse
+
+Vdd vdd 0 {vdd}
+Xpins narrow trim3 trim2 trim1 trim0 reset_pins level={narrow} supply={vdd}
+Xbias vdd 0 narrow trim3 trim2 trim1 trim0 ib1 ib2 bias
+Vcm cm 0 0.6
+
+* OPEN LOOP
+Xop vdd 0 0 inn out ib1 opamp
+Cfb out sum {cf}
+Cin sum 0 {cin+cpar}
+Cout out 0 {cout}
+Rsum sum 0 1e12
+Gservo 0 hold out cm 1m
+Rhold hold 0 1meg
+Chold hold 0 1k
+Eservo servo sum hold 0 1
+Vinject inn servo dc 0 ac 1
+
+* INTEGRATING PHASE
+* The summing node's DC comes through 10 Gohm from a servo that rests the output at 0.9 V and
+* stays put during the steps.
+Xstep vdd 0 0 ssum sout ib2 opamp
+Cfs sout ssum {cf}
+Cins sdrive ssum {cin}
+Cps ssum 0 {cpar}
+Couts sout 0 {cout}
+Vstep sstep 0 pwl(0 0 @EDGE 0 {@EDGE+1n} @STEP @UP @STEP {@UP+1n} 0)
+Rstep sstep sdrive 50
+Vrest rest 0 0.9
+Gset 0 sset sout rest 1m
+Rset sset 0 1meg
+Cset sset 0 1k
+Rdc ssum sset 10g
+}]
+set stop [expr {$edge + 2 * $hold}]
+append deck ".control\nset num_threads=1\nop\nac dec 40 1 1g\n"
+append deck "let a0_db = 1e30\nlet gbw_hz = 1e30\n"
+append deck "let gain = db(v(out)/v(inn))\nmeas ac a0_db find gain at=10\nmeas ac gbw_hz when gain=0 fall=1\n"
+append deck "if a0_db < 1e29\n  print a0_db\nend\nif gbw_hz < 1e29\n  print gbw_hz\nend\n"
+append deck "noise v(out) vinject dec 20 1k 1g\nsetplot noise1\nlet density = inoise_spectrum\n"
+append deck "set wr_singlescale\nset wr_vecnames\nwrdata [file join $dir noise.txt] density\n"
+append deck "tran [expr {1 / (500 * $fs)}] $stop\nwrdata [file join $dir step.txt] v(sout)\n.endc\n.end\n"
+set text [spice opamp $deck]
+
+if {[catch {
+    set a0_db [model::figure $text a0_db 20 200]
+    set gbw_hz [model::figure $text gbw_hz 1e5 1e10]
+    set noise [wave::read [file join $dir noise.txt]]
+    set noise_v_rthz [model::noise_floor [wave::column $noise frequency] [wave::column $noise density] $fs $gbw_hz]
+    set step [wave::read [file join $dir step.txt]]
+    set slew_v_per_s [model::step_slew [wave::column $step time] [wave::column $step v(sout)] $edge $hold $step_out]
+} message]} {fail $message}
+
+# TRANSISTOR FILTER ON THE CORNER TONE
+# Two tone periods settle and two are recorded, which reads within 0.002 dB of a four-period record.
+set deck "* model bench: the filter on the corner tone\n$header\n$netlist\n"
+append deck ".include [file join $root cells dulbq.spice]\n.include [file join $root benches filter_fixture.spice]\n"
+append deck [string map [list @FS $fs] {
+.param fs=@FS
+.param ftone={fs/20}
+.param settle_periods=2
+.param record_periods=2
+.param tstop={(settle_periods+record_periods)/ftone}
+Vsrc vsrc 0 sin(0.6 0.25 {ftone})
+.option method=gear
+.tran {1/(250*fs)} {tstop}
+}]
+append deck ".control\nset num_threads=1\nsave v(vsrc) v(vout) v(xdut.p2)\nrun\n"
+append deck "set wr_singlescale\nset wr_vecnames\nwrdata [file join $dir tone.txt] v(vsrc) v(vout) v(xdut.p2)\n.endc\n.end\n"
+spice tone $deck
+if {[catch {
+    set record [wave::read [file join $dir tone.txt]]
+    lassign [tone::gains_db $record v(xdut.p2) $env(SIGNOFF_VDD) v(vsrc) v(vout) 40 {2}] tone_gain_db
+} message]} {fail $message}
+
+# MODEL
+set parameters [list NARROW $narrow TEMP_C $env(SIGNOFF_TEMP) SEED $seed CUNIT $cunit \
+    A0_DB $a0_db GBW_HZ $gbw_hz SLEW_V_PER_S $slew_v_per_s NOISE_V_RTHZ $noise_v_rthz]
+foreach name {ci1 ca cb cd ci2 cc} {lappend parameters [string toupper $name] [dict get $caps $name]}
+if {[catch {
+    icarus::run tone_tb [concat $parameters NOISE 0] [file join $dir tone_model.txt]
+    set record [wave::read [file join $dir tone_model.txt]]
+    set model_gain_db [model::gain_db [wave::column $record vin] [wave::column $record vout] 4]
+    icarus::run sndr_tb [concat $parameters NOISE 1] [file join $dir sndr_model.txt]
+    set record [wave::read [file join $dir sndr_model.txt]]
+    set sndr_db [model::sndr_db [wave::column $record vout] 163 [expr {16384 / 20}]]
+} message]} {fail $message}
+
+# FIGURES
+puts "Block runs on the $core core (bias and op-amp, with integrator 1's load): a0_db, gbw_mhz, slew_v_us, noise_nv_rthz."
+puts "Unit capacitor at this corner, counted units from the netlist: cunit_ff, units_*."
+puts "Whole filter with the $core core: tone_gain_fc_db. Model, fed by the figures above: gain_fc_db, sndr_db."
+puts "The noise density is an estimate from .noise (the white floor from fs to GBW). The model adds kT/C and this op-amp noise, seed $seed."
+foreach name {ci1 ca cb cd ci2 cc} {puts [format "units_%s = %d" $name [dict get $caps $name]]}
+puts [format "cunit_ff = %.3f" $cunit_ff]
+puts [format "a0_db = %.3f" $a0_db]
+puts [format "gbw_mhz = %.3f" [expr {$gbw_hz / 1e6}]]
+puts [format "slew_v_us = %.3f" [expr {$slew_v_per_s / 1e6}]]
+puts [format "noise_nv_rthz = %.3f" [expr {$noise_v_rthz * 1e9}]]
+puts [format "gain_fc_db = %.4f" $model_gain_db]
+puts [format "tone_gain_fc_db = %.4f" $tone_gain_db]
+puts [format "err_db = %.4f" [model::err_db $model_gain_db $tone_gain_db]]
+puts [format "sndr_db = %.2f" $sndr_db]
