@@ -115,3 +115,61 @@ The start-up row is judged at the code that the trim search picks for the proces
 assumes that the TRIM pins hold the trimmed code from power-up. At code 1000 the bias starts
 at every corner, but at ff, 85 C and 1.98 V it ends 37.8% above target (wide), outside the
 row's 30% window.
+
+## Model
+
+model/dulbq_model.sv is a real-number model of the filter for Icarus (`iverilog -g2012`). Its
+ports are those of the IP (CLK, NARROW, TRIM[3:0], and VIN, VCM and VOUT as reals), and it
+holds the bias current, GBW and slew as the module-level reals ibias_a, gbw_hz and
+slew_v_per_s, which scale with the bias law of the trim code and mode. Voltages are taken from
+VCM. With g = 1/A0 and cp the parasitic at each summing node, each integrator's summing-node
+charge balance at the end of its transfer gives
+
+    integrator 1, phase 1:  y1 = (N1 y1' + ca u - cb y2' + q1) / (ci1 + cd + g (ci1 + cd + ca + cb + cp))
+    integrator 2, phase 2:  y2 = (N2 y2' + cc v1 + q2) / (ci2 + g (ci2 + cc + cp))
+
+where N = ci + g (ci + cp) and the primed values are the held outputs. The output moves toward
+this target during the phase (half the clock period less the 4 ns gap). It slews while the step
+is larger than the slew rate times tau, then settles with tau = 1/(2 pi beta GBW), where beta is
+(ci1 + cd)/(ci1 + cd + ca + cb + cp) in integrator 1 and ci2/(ci2 + cc + cp) in integrator 2.
+The next stage samples the settled output, while the integrator keeps the target plus (1 - beta)
+of the remaining error, because the rest stays on the input capacitors.
+
+Noise comes from a fixed seed. Each switched capacitor adds a charge of sqrt(kT C) at its
+sampling and again at its transfer (q1 from ca, cb and cd, q2 from cc). Each op-amp adds an
+output error of variance en^2 pi GBW / (2 beta) at the end of its transfer, and so does
+integrator 2 in its hold phase, where cb samples VOUT. The density en is the white floor of the
+op-amp's input-referred .noise density from fs to GBW, so it is an estimate. Flicker noise is not
+modelled.
+
+| Parameter | Default | Set by the model bench from |
+|---|---|---|
+| CI1, CA, CB, CD, CI2, CC | 9, 4, 4, 5, 11, 3 units | unit instances on each plate pair in the netlist |
+| CUNIT | 248.65 fF | an AC run of one unit at the corner |
+| CPAR | 0.1 pF | estimate, as in the op-amp bench |
+| A0_DB, GBW_HZ | 74 dB, 40 MHz | open loop with integrator 1's integrating load |
+| SLEW_V_PER_S | 25 V/us | 0.6 V steps of integrator 1 in its integrating phase, the slower direction |
+| NOISE_V_RTHZ | 25 nV/rtHz | .noise of the same loop (an estimate) |
+| REF_NARROW | 0 | mode in which GBW and slew were measured |
+| TEMP_C, NOISE, SEED | 27, 0, 1 | corner temperature, on for SNDR, 1 |
+
+The testbenches are model/tone_tb.sv, which records VIN and VOUT at the end of every phase 2
+for a tone of BIN periods over RECORD clock periods, and model/sndr_tb.sv, which runs it for
+2^14 clock periods of a 0.5 Vpp tone in bin 163 (fs/100.5, near fc/5) with noise on. The gain is
+a DFT at the tone's bin, and SNDR is the tone's bin against every other bin from 1 to fc.
+`tclsh model/sweep.tcl NARROW OUTFILE` writes the model's gain from fc/20 to 10 fc (40 tones,
+each moved to a whole-period bin of a 4096-period record, the top one just below fs/2).
+
+The model bench, benches/model.tcl, runs once per corner and mode. It counts the units in the
+netlist, simulates one unit, runs the bias and two op-amps (open loop for A0, GBW and .noise,
+integrating phase for the steps), runs the transistor filter on the corner tone for two settling
+and two recorded tone periods, and then the model with those figures. At ss in the wide mode the
+two-period record reads -3.0328 dB against -3.0329 dB from the tone bench's four periods.
+
+| Figure | From |
+|---|---|
+| units_*, cunit_ff | the netlist and a run of one unit |
+| a0_db, gbw_mhz, slew_v_us, noise_nv_rthz | block runs of the extracted bias and op-amp |
+| tone_gain_fc_db | the whole filter with the extracted core |
+| gain_fc_db, sndr_db | the model |
+| err_db | model against transistors |
