@@ -84,12 +84,18 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-model:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# MODEL AGAINST THE TRANSISTORS
+model: check-corner check-mode
+	@echo "model bench, corner $(CORNER), mode $(MODE) (narrow=$(NARROW))"
+	@echo "  from block runs on the extracted core (bias, op-amp with integrator 1's load): a0_db, gbw_mhz, slew_v_us, noise_nv_rthz (a .noise estimate)"
+	@echo "  from a run of one capacitor unit and the unit counts in the netlist: cunit_ff, units_*"
+	@echo "  from the whole filter with the extracted core: tone_gain_fc_db"
+	@echo "  from the model in Icarus, fed by the above: gain_fc_db, sndr_db; err_db compares the two gains"
+	signoff sim $(CONFIG) model --corner $(CORNER) --at narrow=$(NARROW)
 
 # DATASHEET
-# Figures come from the last full sign-off runs in build/signoff. The response plot waits for the
-# model's sweep, and the datasheet says so while it is missing.
+# Figures come from the last full sign-off runs in build/signoff; the response plot from the model's
+# sweep with typical parameters.
 SHEET_RUN := build/signoff/dulbq
 SHEET_CORE := build/signoff/core
 SHEET_TONE := $(SHEET_RUN)/spec/tone/tt_narrow_0/tone.txt
@@ -104,15 +110,12 @@ datasheet:
 	  gnuplot -e "record='$(SHEET_TONE)'; output='doc/tone_tt_wide.png'; label='$$label'" doc/plots/tone.gp
 	tclsh doc/datasheet.tcl layout $(SHEET_CORE)
 	klayout -zz -r doc/plots/core_layout.py
-	@if [ -f model/sweep.tcl ]; then \
-	  mkdir -p build/datasheet && \
-	  echo "tclsh model/sweep.tcl 0 $(SWEEP_WIDE)" && tclsh model/sweep.tcl 0 $(SWEEP_WIDE) && \
-	  echo "tclsh model/sweep.tcl 1 $(SWEEP_NARROW)" && tclsh model/sweep.tcl 1 $(SWEEP_NARROW) && \
-	  tclsh doc/datasheet.tcl sweep $(SWEEP_WIDE) 0 && tclsh doc/datasheet.tcl sweep $(SWEEP_NARROW) 1 && \
-	  gnuplot -e "wide='$(SWEEP_WIDE)'; narrow='$(SWEEP_NARROW)'; output='doc/response.png'" doc/plots/response.gp; \
-	else \
-	  echo "make datasheet: model/sweep.tcl is not built yet, so the response plot is left out"; \
-	fi
+	mkdir -p build/datasheet
+	tclsh model/sweep.tcl 0 $(SWEEP_WIDE)
+	tclsh model/sweep.tcl 1 $(SWEEP_NARROW)
+	tclsh doc/datasheet.tcl sweep $(SWEEP_WIDE) 0
+	tclsh doc/datasheet.tcl sweep $(SWEEP_NARROW) 1
+	gnuplot -e "wide='$(SWEEP_WIDE)'; narrow='$(SWEEP_NARROW)'; output='doc/response.png'" doc/plots/response.gp
 	tclsh doc/datasheet.tcl
 
 clean:
