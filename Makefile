@@ -7,7 +7,7 @@ MODES := fast slow
 
 TONE_RECORD := build/signoff/dulbq.sim.tone/spec/tone/tt_narrow_0.0/tone.txt
 
-.PHONY: plots sim trim switches crossings test tcltest signoff pending caps layout lvs model datasheet check-corner check-mode clean
+.PHONY: plots sim trim switches crossings logic flow test tcltest signoff pending caps layout lvs model datasheet check-corner check-mode clean
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -28,6 +28,16 @@ sim: check-corner check-mode
 trim: check-corner
 	@echo "trim search, corner $(CORNER): schematic bias with op-amp loads"
 	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+# CONTROL LOGIC
+# Neither bench has analog corners. The flow runs on two threads.
+logic:
+	@echo "logic: control register and model in Icarus"
+	signoff sim $(CONFIG) logic --corner tt
+
+flow:
+	@echo "flow: control register through the stock OpenROAD flow, sky130hd, slow and fast corners"
+	signoff sim $(CONFIG) flow --corner tt
 
 # SWITCH ON-RESISTANCE SWEEP
 switches:
