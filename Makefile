@@ -95,7 +95,7 @@ pending:
 	@cat signoff/pending
 
 # MODEL AGAINST THE TRANSISTORS
-model: check-corner check-mode
+model: check-corner check-mode layout
 	@echo "model bench, corner $(CORNER), mode $(MODE) (narrow=$(NARROW))"
 	@echo "  from block runs on the extracted core (bias, op-amp with integrator 1's load): a0_db, gbw_mhz, slew_v_us, noise_nv_rthz (a .noise estimate)"
 	@echo "  from a run of one capacitor unit and the unit counts in the netlist: cunit_ff, units_*"

@@ -3,8 +3,8 @@ source [file join [file dirname [info script]] .. meas logic.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set sources {benches/logic_tb.sv rtl/dulbq_top.sv rtl/dulbq_ctrl.sv model/dulbq_model.sv}
 
-# Add MODEL_DYNAMICS once the model has gbw_hz and slew_v_per_s.
-set defines {}
+# The model carries gbw_hz and slew_v_per_s, so the bench checks them against each written frame.
+set defines {MODEL_DYNAMICS}
 
 proc stop {message} {
     puts stderr "logic: $message"

@@ -107,8 +107,8 @@ module logic_tb;
     endtask
 
     // GBW AND SLEW
-    // Define MODEL_DYNAMICS once the model carries gbw_hz and slew_v_per_s. Slew must follow the
-    // bias current in proportion, and GBW must move with it.
+    // benches/logic.tcl defines MODEL_DYNAMICS, as the model carries gbw_hz and slew_v_per_s. Slew
+    // must follow the bias current in proportion, and GBW must move with it.
 `ifdef MODEL_DYNAMICS
     real gbw_of[32];
     real slew_of[32];

@@ -1,5 +1,3 @@
-# Model bench: block runs of this corner's op-amp, bias and unit capacitor, the transistor filter on
-# the corner tone, and the model in Icarus fed by the block runs.
 set root [pwd]
 source [file join $root meas model.tcl]
 source [file join $root model icarus.tcl]

@@ -1,4 +1,3 @@
-# Runs of the model's testbenches in Icarus: tone_tb (the corner tone and the sweep) and sndr_tb.
 namespace eval icarus {
     variable here [file dirname [file normalize [info script]]]
 }

@@ -1,4 +1,3 @@
-# Model's gain from fc/20 to 10 fc with typical parameters and noise off, as freq_hz gain_db.
 set here [file dirname [file normalize [info script]]]
 source [file join $here icarus.tcl]
 source [file join $here .. meas model.tcl]
