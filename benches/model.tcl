@@ -70,8 +70,8 @@ append deck ".include [file join $root benches pins.spice]\n"
 append deck [string map [list @CUNIT $cunit @CI1 [dict get $caps ci1] @CD [dict get $caps cd] \
     @CA [dict get $caps ca] @CB [dict get $caps cb] @CC [dict get $caps cc] @EDGE $edge \
     @UP [expr {$edge + $hold}] @STEP $step_in] {
-.param cunit=@CUNIT cpar=0.1p cwire=0.05p
-.param cf={(@CI1+@CD)*cunit} cin={(@CA+@CB)*cunit} cout={@CC*cunit+cwire}
+.param cunit=@CUNIT cpar=0.1p cwire=0.05p cv1=1p
+.param cf={(@CI1+@CD)*cunit} cin={(@CA+@CB)*cunit} cout={@CC*cunit+cv1+cwire}
 .option sparse
 
 Vdd vdd 0 {vdd}

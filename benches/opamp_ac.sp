@@ -36,12 +36,14 @@ Vinject inn servo dc 0 ac 1
 * LOADS
 * op-amp 1 integrating, op-amp 1 hold, op-amp 2 integrating, op-amp 2 hold
 * Capacitors come from the arrays' unit counts. Each summing node adds an estimated 0.1 pF of
-* switch and wire, each output 0.05 pF of wire, and VOUT its 1 pF load.
+* switch and wire, each output 0.05 pF of wire, v1 its 1 pF holding capacitor and VOUT its 1 pF
+* load.
 .include cells/caps_units.spice
 .param cpar=0.1p
 .param cwire=0.05p
-Xint1 vdd ib_a1 cm opamp_loop cf={(units_ci1+units_cd)*cunit} cin={(units_ca+units_cb)*cunit+cpar} cout={units_cc*cunit+cwire}
-Xhold1 vdd ib_a2 cm opamp_loop cf={units_ci1*cunit} cin={cpar} cout={cwire}
+.param cv1=1p
+Xint1 vdd ib_a1 cm opamp_loop cf={(units_ci1+units_cd)*cunit} cin={(units_ca+units_cb)*cunit+cpar} cout={units_cc*cunit+cv1+cwire}
+Xhold1 vdd ib_a2 cm opamp_loop cf={units_ci1*cunit} cin={cpar} cout={cv1+cwire}
 Xint2 vdd ib_b1 cm opamp_loop cf={units_ci2*cunit} cin={units_cc*cunit+cpar} cout={1p+cwire}
 Xhold2 vdd ib_b2 cm opamp_loop cf={units_ci2*cunit} cin={cpar} cout={units_cb*cunit+1p+cwire}
 

@@ -20,6 +20,7 @@ Xr1_sum r1 sum1 p1e vss nsw
 Cw_sum1 sum1 vss 20f   $ est. wire
 Cw_r1 r1 vss 15f       $ est. wire
 Cw_v1 v1 vss 40f       $ est. wire, runs to integrator 2
+XCv1 v1 vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF, holds v1 when cd's plate joins it at the start of phase 1
 Cb_ca ca_b vss 40f     $ est. MIM bottom plate and wire
 Cb_cb cb_b vss 40f     $ est. MIM bottom plate and wire
 Cb_cd cd_b vss 50f     $ est. MIM bottom plate and wire

@@ -173,3 +173,37 @@ two-period record reads -3.0328 dB against -3.0329 dB from the tone bench's four
 | tone_gain_fc_db | the whole filter with the extracted core |
 | gain_fc_db, sndr_db | the model |
 | err_db | model against transistors |
+
+## Control logic
+
+rtl/dulbq_ctrl.sv holds the mode and the trim code behind a three-wire port. rtl/dulbq_top.sv
+places it in front of the model, so that a written frame sets the model's NARROW and TRIM pins.
+
+| Register bit | Name | Reset | Function |
+|---|---|---|---|
+| 4 (sent first) | narrow | 0 | 1 selects the narrow channel |
+| 3:0 | trim | 1000 | bias trim code |
+
+- A frame is CSB low, five SCK rising edges with SDI sampled on each (MSB first), and CSB high.
+  The outputs change on the rising edge of CSB, and only after exactly five bits.
+- A frame of any other length, SCK with CSB high and a frame with no SCK edge leave the outputs
+  as they were.
+- RSTB low clears the register at once to wide mode and code 1000, also in the middle of a
+  frame. The rest of that frame is then ignored, because its count stays short of five.
+- The bit count is never cleared by CSB, because that clear would race the load on the same
+  edge. Each CSB rise instead flips a token, and the first SCK of the next frame sees the token
+  changed and restarts the count at one. The count saturates at seven, so a frame of 13 bits
+  never comes back round to five.
+
+benches/logic_tb.sv drives the pins from X with RSTB low, sends frames of 0, 2, 3, 4, 5, 6 and
+13 bits alone and back to back, resets in the middle of a frame, and reads the model's bias
+current, GBW and slew after each write. It prints failures = N, which the logic row holds at
+zero. The planted slip tests/faults/frame_count_wraps.patch lets the count wrap from seven to
+zero, so a frame of 13 bits loads its last five bits.
+
+benches/flow.tcl takes the register through the stock OpenROAD flow for sky130hd (flow/config.mk,
+flow/constraint.sdc) in a work folder of its own, then times the routed block in OpenSTA at
+ss_100C_1v60 and ff_n40C_1v95 with a 5% derate on both sides (flow/timing.tcl). SCK is
+constrained at 10 MHz. CSB is a second clock, because it loads the outputs, and it is timed
+against SCK as if it rose half a period after SCK's last rise. The bench prints route DRC,
+antenna, KLayout DRC and constraint issues as violations, and the worst setup and hold slack.

@@ -109,6 +109,16 @@ Each entry is a failure seen in a simulation, with its cause and the fix that wa
 - Open: listed in signoff/pending as trim_mismatch. A finer step needs a fifth trim bit or a
   smaller untrimmed spread.
 
+## Planted model fault too weak with a transmission gate
+- Seen: with a plain transmission gate (tgate) in place of the bootstrapped input switch, the tone
+  run of a copy at ss, -40 C, 1.62 V (wide) gave -3.240 dB against -3.030 dB, a move of 0.21 dB,
+  inside the model row's 0.25 dB. The fault would not have been caught.
+- Cause: the tone spans 0.35 to 0.85 V, and the gate is off from about 0.75 V up at that corner
+  (review finding R2), so only the top of each swing is lost.
+- Fix: the planted slip is a plain nfet (the summing-node switch cell, nsw) as the input switch,
+  whose resistance climbs steeply as the tone nears VDD less a threshold. The same run gave -3.598 dB, 0.57 dB
+  from the model.
+
 ## Open items seen in block runs
 - The nulling gate's 1.45 V budget holds at the reset code on the locked corners (1.435 V at ss,
   -40 C, 1.62 V). At ss fets with res low it reads 1.466 V, and with the trim at code 0000 up to
