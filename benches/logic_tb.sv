@@ -11,6 +11,7 @@ module logic_tb;
     localparam real CSB_IDLE  = 200.0;
     localparam real CSB_SHORT = 40.0;     // CSB high between back-to-back frames
     localparam real CLK_HALF  = 125.0;    // 4 MHz filter clock
+    localparam real CSB_SETTLE = 10.0;    // CSB rise to the outputs' check, as for the routed netlist
 
     localparam logic [4:0] RESET_STATE = 5'b0_1000;
 
@@ -68,19 +69,17 @@ module logic_tb;
         #(CSB_LAG);
         check_state({name, ", before CSB rise"}, held);
         csb = 1'b1;
-        #1;
+        #(CSB_SETTLE);
         check_state(name, expected);
-        #(idle - 1.0);
+        #(idle - CSB_SETTLE);
     endtask
 
-    // MODEL LAW
-    // The expected bias follows the model's own parameters, so the check stays with the law if
-    // they are refitted.
-    function automatic real expected_bias(input logic [4:0] setting);
-        real ratio;
-        ratio = 1.0 + dut.model.TRIM_STEP * ($itor(setting[3:0]) - 8.0);
-        return dut.model.IBIAS_WIDE * (setting[4] ? 0.25 : 1.0) * ratio ** (-dut.model.CURRENT_EXPONENT);
-    endfunction
+    // BIAS IN THE MODEL
+    // The expected figures are the bias targets and the trim ladder's reach, not the model's own
+    // parameters: 10 uA wide and 2.5 uA narrow at code 1000, one code step 4 to 5% of the
+    // current, and codes 0000 and 1111 able to undo a spread of -18% and +30%.
+    localparam real BIAS_WIDE_A = 10e-6;
+    localparam real BIAS_NARROW_A = 2.5e-6;
 
     function automatic bit near(input real value, input real target, input real tolerance);
         return value == value && target != 0.0 && ((value - target) / target) ** 2 <= tolerance ** 2;
@@ -93,9 +92,8 @@ module logic_tb;
     task automatic write_and_measure(input logic [4:0] setting);
         frame($sformatf("model write %b", setting), 16'(setting), 5, setting);
         bias_of[setting] = dut.model.ibias_a;
-        if (!near(bias_of[setting], expected_bias(setting), 1e-9))
-            fail($sformatf("model bias at %b", setting),
-                 $sformatf("ibias_a = %g A, law gives %g A", bias_of[setting], expected_bias(setting)));
+        if (!(bias_of[setting] > 0.0))
+            fail($sformatf("model bias at %b", setting), $sformatf("ibias_a = %g A", bias_of[setting]));
     endtask
 
     task automatic check_ratio(input string name, input logic [4:0] upper, input logic [4:0] lower,
@@ -104,6 +102,15 @@ module logic_tb;
         ratio = bias_of[upper] / bias_of[lower];
         if (!near(ratio, expected, 1e-9))
             fail(name, $sformatf("ibias_a at %b over %b is %.6f, expected %.6f", upper, lower, ratio, expected));
+    endtask
+
+    task automatic check_range(input string name, input logic [4:0] upper, input logic [4:0] lower,
+                               input real low, input real high);
+        real ratio;
+        ratio = bias_of[upper] / bias_of[lower];
+        if (!(ratio >= low && ratio <= high))
+            fail(name, $sformatf("ibias_a at %b over %b is %.6f, outside %.6f to %.6f",
+                                 upper, lower, ratio, low, high));
     endtask
 
     // GBW AND SLEW
@@ -166,9 +173,8 @@ module logic_tb;
         #100 rstb = 1'b1;
         #100;
         check_state("reset released", RESET_STATE);
-        if (!near(dut.model.ibias_a, expected_bias(RESET_STATE), 1e-9))
-            fail("reset bias", $sformatf("ibias_a = %g A, law gives %g A", dut.model.ibias_a,
-                                         expected_bias(RESET_STATE)));
+        if (!near(dut.model.ibias_a, BIAS_WIDE_A, 1e-6))
+            fail("reset bias", $sformatf("ibias_a = %g A, expected %g A", dut.model.ibias_a, BIAS_WIDE_A));
 
         // FRAME LENGTHS
         frame("frame of 5", 16'b1_0101, 5, 5'b1_0101);
@@ -207,10 +213,24 @@ module logic_tb;
         #(SCK_HALF);
         clock_bits(16'b110, 3);
         #(CSB_LAG) csb = 1'b1;
-        #1;
+        #(CSB_SETTLE);
         check_state("reset in a frame, rest of the frame", RESET_STATE);
         #(CSB_IDLE);
         frame("frame of 5 after reset in a frame", 16'b0_0110, 5, 5'b0_0110);
+
+        // RESET IN A FRAME, FIVE BITS AFTER IT
+        csb = 1'b0;
+        #(CSB_LEAD);
+        clock_bits(16'b101, 3);
+        #(SCK_HALF) rstb = 1'b0;
+        #(SCK_HALF) rstb = 1'b1;
+        #(SCK_HALF);
+        clock_bits(16'b1_0111, 5);
+        #(CSB_LAG) csb = 1'b1;
+        #(CSB_SETTLE);
+        check_state("reset in a frame, five bits after it", RESET_STATE);
+        #(CSB_IDLE);
+        frame("frame of 5 after reset and five bits", 16'b1_1010, 5, 5'b1_1010);
 
         // MODE AND TRIM IN THE MODEL
         foreach (bias_of[i]) bias_of[i] = 0.0;
@@ -227,11 +247,12 @@ module logic_tb;
         if (!(bias_of[5'b0_1001] < bias_of[5'b0_1000] && bias_of[5'b0_1000] < bias_of[5'b0_0111]))
             fail("trim direction", $sformatf("ibias_a %g, %g, %g A at codes 0111, 1000, 1001",
                                              bias_of[5'b0_0111], bias_of[5'b0_1000], bias_of[5'b0_1001]));
-        check_ratio("trim 1001 against 1000", 5'b0_1001, 5'b0_1000,
-                    (1.0 + dut.model.TRIM_STEP) ** (-dut.model.CURRENT_EXPONENT));
-        check_ratio("trim 0000 against 1111", 5'b0_0000, 5'b0_1111,
-                    ((1.0 - 8.0 * dut.model.TRIM_STEP) / (1.0 + 7.0 * dut.model.TRIM_STEP))
-                    ** (-dut.model.CURRENT_EXPONENT));
+        if (!near(bias_of[5'b1_1000], BIAS_NARROW_A, 1e-6))
+            fail("narrow bias", $sformatf("ibias_a = %g A at 11000, expected %g A", bias_of[5'b1_1000], BIAS_NARROW_A));
+        check_range("trim 1001 against 1000", 5'b0_1001, 5'b0_1000, 1.0 / 1.05, 1.0 / 1.04);
+        check_range("trim 1000 against 0111", 5'b0_1000, 5'b0_0111, 1.0 / 1.05, 1.0 / 1.04);
+        check_range("trim 0000 against 1000", 5'b0_0000, 5'b0_1000, 1.0 / 0.82, 1e9);
+        check_range("trim 1111 against 1000", 5'b0_1111, 5'b0_1000, 0.0, 1.0 / 1.30);
 
         if (vout != vout)
             fail("model output", "vout is not a number");

@@ -114,6 +114,10 @@ append deck "let gain = db(v(out)/v(inn))\nmeas ac a0_db find gain at=10\nmeas a
 append deck "if a0_db < 1e29\n  print a0_db\nend\nif gbw_hz < 1e29\n  print gbw_hz\nend\n"
 append deck "noise v(out) vinject dec 20 1k 1g\nsetplot noise1\nlet density = inoise_spectrum\n"
 append deck "set wr_singlescale\nset wr_vecnames\nwrdata [file join $dir noise.txt] density\n"
+foreach {name level} {a0_low_db 0.35 a0_high_db 0.85} {
+    append deck "alter vcm dc=$level\nac lin 1 10 10\nlet $name = db(v(out)/v(inn))\nprint $name\n"
+}
+append deck "alter vcm dc=0.6\n"
 append deck "tran [expr {1 / (500 * $fs)}] $stop\nwrdata [file join $dir step.txt] v(sout)\n.endc\n.end\n"
 set text [spice opamp $deck]
 
@@ -121,7 +125,12 @@ if {[catch {
     set a0_db [model::figure $text a0_db 20 200]
     set gbw_hz [model::figure $text gbw_hz 1e5 1e10]
     set noise [wave::read [file join $dir noise.txt]]
-    set noise_v_rthz [model::noise_floor [wave::column $noise frequency] [wave::column $noise density] $fs $gbw_hz]
+    set a0_low_db [model::figure $text a0_low_db 20 200]
+    set a0_high_db [model::figure $text a0_high_db 20 200]
+    set frequencies [wave::column $noise frequency]
+    set densities [wave::column $noise density]
+    set noise_v_rthz [model::noise_floor $frequencies $densities $fs $gbw_hz]
+    set flicker_v2 [model::flicker $frequencies $densities $noise_v_rthz 1e3 [expr {$fs / 20}]]
     set step [wave::read [file join $dir step.txt]]
     set slew_v_per_s [model::step_slew [wave::column $step time] [wave::column $step v(sout)] $edge $hold $step_out]
 } message]} {fail $message}
@@ -150,7 +159,8 @@ if {[catch {
 
 # MODEL
 set parameters [list NARROW $narrow TEMP_C $env(SIGNOFF_TEMP) SEED $seed CUNIT $cunit \
-    A0_DB $a0_db GBW_HZ $gbw_hz SLEW_V_PER_S $slew_v_per_s NOISE_V_RTHZ $noise_v_rthz]
+    A0_DB $a0_db A0_LOW_DB $a0_low_db A0_HIGH_DB $a0_high_db GBW_HZ $gbw_hz \
+    SLEW_V_PER_S $slew_v_per_s NOISE_V_RTHZ $noise_v_rthz FLICKER_V2 $flicker_v2]
 foreach name {ci1 ca cb cd ci2 cc} {lappend parameters [string toupper $name] [dict get $caps $name]}
 if {[catch {
     icarus::run tone_tb [concat $parameters NOISE 0] [file join $dir tone_model.txt]
@@ -159,20 +169,27 @@ if {[catch {
     icarus::run sndr_tb [concat $parameters NOISE 1] [file join $dir sndr_model.txt]
     set record [wave::read [file join $dir sndr_model.txt]]
     set sndr_db [model::sndr_db [wave::column $record vout] 163 [expr {16384 / 20}]]
+    icarus::run sndr_tb [concat $parameters NOISE 0] [file join $dir sdr_model.txt]
+    set record [wave::read [file join $dir sdr_model.txt]]
+    set sdr_db [model::sndr_db [wave::column $record vout] 163 [expr {16384 / 20}]]
 } message]} {fail $message}
 
 # FIGURES
-puts "Block runs on the $core core (bias and op-amp, with integrator 1's load): a0_db, gbw_mhz, slew_v_us, noise_nv_rthz."
+puts "Block runs on the $core core (bias and op-amp, with integrator 1's load): a0_db, a0_low_db, a0_high_db (output at VCM, 0.25 V below and above), gbw_mhz, slew_v_us, noise_nv_rthz, flicker_nv_rthz_1khz."
 puts "Unit capacitor at this corner, counted units from the netlist: cunit_ff, units_*."
-puts "Whole filter with the $core core: tone_gain_fc_db. Model, fed by the figures above: gain_fc_db, sndr_db."
-puts "The noise density is an estimate from .noise (the white floor from fs to GBW). The model adds kT/C and this op-amp noise, seed $seed."
+puts "Whole filter with the $core core: tone_gain_fc_db. Model, fed by the figures above: gain_fc_db, sdr_db (noise off), sndr_db."
+puts "The noise densities are estimates from .noise: the white floor is the power mean from fs to GBW, the flicker a 1/f fit from 1 kHz to fc. The model adds kT/C and this op-amp noise, seed $seed. Its only distortion is the op-amp's gain over the swing."
 foreach name {ci1 ca cb cd ci2 cc} {puts [format "units_%s = %d" $name [dict get $caps $name]]}
 puts [format "cunit_ff = %.3f" $cunit_ff]
 puts [format "a0_db = %.3f" $a0_db]
+puts [format "a0_low_db = %.3f" $a0_low_db]
+puts [format "a0_high_db = %.3f" $a0_high_db]
 puts [format "gbw_mhz = %.3f" [expr {$gbw_hz / 1e6}]]
 puts [format "slew_v_us = %.3f" [expr {$slew_v_per_s / 1e6}]]
 puts [format "noise_nv_rthz = %.3f" [expr {$noise_v_rthz * 1e9}]]
+puts [format "flicker_nv_rthz_1khz = %.3f" [expr {sqrt($flicker_v2 / 1e3) * 1e9}]]
 puts [format "gain_fc_db = %.4f" $model_gain_db]
 puts [format "tone_gain_fc_db = %.4f" $tone_gain_db]
 puts [format "err_db = %.4f" [model::err_db $model_gain_db $tone_gain_db]]
+puts [format "sdr_db = %.2f" $sdr_db]
 puts [format "sndr_db = %.2f" $sndr_db]

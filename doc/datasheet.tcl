@@ -37,11 +37,16 @@ namespace eval sheet {
     variable core_cells {bias opamp}
 
     variable model_labels {
-        err_db    {Model against transistors, gain at fc}
-        sndr_db   {SNDR, 0.5 Vpp near fc/5, DC to fc}
-        a0_db     {Op-amp DC gain fed to the model}
-        gbw_mhz   {Op-amp GBW fed to the model}
-        slew_v_us {Op-amp slew rate fed to the model}
+        err_db     {Model against transistors, gain at fc}
+        sndr_db    {SNDR, 0.5 Vpp near fc/5, DC to fc}
+        sdr_db     {Distortion alone, same tone (noise off)}
+        a0_db      {Op-amp DC gain fed to the model}
+        a0_low_db  {Op-amp DC gain, output 0.25 V below VCM}
+        a0_high_db {Op-amp DC gain, output 0.25 V above VCM}
+        gbw_mhz    {Op-amp GBW fed to the model}
+        slew_v_us  {Op-amp slew rate fed to the model}
+        noise_nv_rthz        {Op-amp input white noise (.noise)}
+        flicker_nv_rthz_1khz {Op-amp input flicker at 1 kHz (.noise)}
     }
     variable model_required {err_db model_agree sndr_db sndr}
 }
@@ -575,7 +580,8 @@ proc sheet::model_section {figures rows} {
     lappend text "## Noise and SNDR" ""
     lappend text "Noise is not simulated by ngspice in a clocked circuit, so every noise figure comes from the" \
         "real-number model in Icarus. The model adds the kT/C of each switched capacitor and the op-amp's" \
-        "thermal noise, whose density is taken from a .noise run of the corner's op-amp. These figures are" \
+        "white and flicker noise, whose densities are taken from a .noise run of the corner's op-amp. Its" \
+        "distortion comes from the op-amp's DC gain over the output swing alone. These figures are" \
         "estimates."
     set typical [lmap run $figures {expr {[dict get $run corner] eq "tt" ? $run : [continue]}}]
     if {![llength $measured] && ![llength $typical]} {
@@ -690,7 +696,15 @@ proc sheet::document {runs options} {
     lappend text "The register is written over a three-wire port. A frame is 5 bits, MSB first, and SDI is" \
         "taken on the rising edge of SCK while CSB is low. The outputs change on the rising edge of CSB." \
         "A frame of any other length is ignored and the outputs keep their value. RSTB low clears the" \
-        "register to the wide mode and code 1000." ""
+        "register to the wide mode and code 1000 at once, and the rest of a frame that was open at the" \
+        "reset is ignored. SCK runs at up to 10 MHz. CSB must fall at least 20 ns before the first" \
+        "rising edge of SCK, and CSB must be high and SCK low before RSTB rises, because an unknown" \
+        "CSB at the release of the reset leaves the register unknown until the next reset." ""
+    lappend text "The filter meets its rows at code 1000, where the bias is untrimmed. The start-up bench run" \
+        "with the code held at 1000 ends 38.3% above the bias target at ff, 85 C, 1.98 V and 29.1% below" \
+        "it at ss, -40 C, 1.62 V (extracted core, wide mode). Writing the code that the trim search picks" \
+        "brings the bias within 5% of its target (bias trim rows), and it must be written again after" \
+        "every reset." ""
     lappend text {| Bit | Field | Reset | Function |} {|---|---|---|---|}
     lappend text {| 4 (first) | NARROW | 0 | 1 selects the narrow mode |} \
         {| 3 to 0 | TRIM[3:0] | 1000 | bias trim code, bit 0 last |}

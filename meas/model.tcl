@@ -161,15 +161,34 @@ proc model::step_slew {times values edge hold size} {
 
 # NOISE
 # The white floor of an input-referred density: its lowest value from low to high (Hz).
+# White floor: the density's power mean over frequency from low to high, by the trapezoid rule.
 proc model::noise_floor {frequencies densities low high} {
-    set floor {}
+    set band {}
     foreach f $frequencies d $densities {
-        if {$f >= $low && $f <= $high} {lappend floor $d}
+        if {$f >= $low && $f <= $high} {lappend band $f $d}
     }
-    if {![llength $floor]} {error "model: no noise density between $low and $high Hz"}
-    set result [wave::lowest $floor]
-    if {$result <= 0} {error "model: noise density $result is not positive"}
-    return $result
+    if {[llength $band] < 4} {error "model: fewer than two noise densities between $low and $high Hz"}
+    set area 0.0
+    foreach {f0 d0} [lrange $band 0 end-2] {f1 d1} [lrange $band 2 end] {
+        if {$d0 <= 0 || $d1 <= 0} {error "model: a noise density that is not positive"}
+        set area [expr {$area + ($f1 - $f0) * ($d0 * $d0 + $d1 * $d1) / 2.0}]
+    }
+    set width [expr {[lindex $band end-1] - [lindex $band 0]}]
+    return [expr {sqrt($area / $width)}]
+}
+
+# Flicker: the median over low to high of (density^2 - white^2) f, in V^2, and zero if the
+# density never rises above the white floor there.
+proc model::flicker {frequencies densities white low high} {
+    set products {}
+    foreach f $frequencies d $densities {
+        if {$f >= $low && $f <= $high} {lappend products [expr {($d * $d - $white * $white) * $f}]}
+    }
+    if {![llength $products]} {error "model: no noise density between $low and $high Hz"}
+    set products [lsort -real $products]
+    set n [llength $products]
+    set median [expr {($n % 2) ? [lindex $products [expr {$n / 2}]] : ([lindex $products [expr {$n / 2 - 1}]] + [lindex $products [expr {$n / 2}]]) / 2.0}]
+    return [expr {max(0.0, $median)}]
 }
 
 # SPECTRUM

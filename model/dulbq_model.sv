@@ -15,9 +15,12 @@ module dulbq_model #(
     parameter real TRIM_STEP = 0.037,    // share of R per code step
     parameter real CURRENT_EXPONENT = 1.2,
     parameter real A0_DB = 74.0,
+    parameter real A0_LOW_DB = A0_DB,    // output 0.25 V below VCM
+    parameter real A0_HIGH_DB = A0_DB,   // output 0.25 V above VCM
     parameter real GBW_HZ = 40e6,        // loaded, at code 1000 in mode REF_NARROW
     parameter real SLEW_V_PER_S = 25e6,  // at code 1000 in mode REF_NARROW
     parameter real NOISE_V_RTHZ = 25e-9, // op-amp input-referred thermal noise, estimated by .noise
+    parameter real FLICKER_V2 = 0.0,     // op-amp input flicker density times f, V^2, from .noise
     parameter integer REF_NARROW = 0,
     parameter real GAP_S = 4e-9,         // non-overlap between the phases
     parameter real TEMP_C = 27.0,
@@ -57,7 +60,18 @@ module dulbq_model #(
     localparam real cd  = CD * CUNIT;
     localparam real ci2 = CI2 * CUNIT;
     localparam real cc  = CC * CUNIT;
-    localparam real g = 10.0 ** (-A0_DB / 20.0);   // 1 / A0
+    // FINITE GAIN
+    // 1/A0 follows the output swing as a parabola through the three measured points, which is
+    // the model's only distortion.
+    localparam real g_mid = 10.0 ** (-A0_DB / 20.0);
+    localparam real g_low = 10.0 ** (-A0_LOW_DB / 20.0);
+    localparam real g_high = 10.0 ** (-A0_HIGH_DB / 20.0);
+    localparam real SWING = 0.25;
+
+    function automatic real g(input real y);
+        return g_mid + (g_high - g_low) / (2.0 * SWING) * y
+               + (g_high + g_low - 2.0 * g_mid) / (2.0 * SWING * SWING) * y * y;
+    endfunction
 
     localparam real beta1 = (ci1 + cd) / (ci1 + cd + ca + cb + CPAR);
     localparam real beta2 = ci2 / (ci2 + cc + CPAR);
@@ -83,6 +97,40 @@ module dulbq_model #(
         return $sqrt(kt * c) * (gaussian() + gaussian());
     endfunction
 
+    // FLICKER
+    // Each op-amp's input flicker is a sum of first-order sections two to a decade, from below the
+    // longest record's lowest bin up to a quarter of fs, each carrying the power of its half
+    // decade. They advance once a clock period, and their sum acts as a slowly moving input offset.
+    localparam integer SECTIONS = 10;
+    localparam real LOWEST_SHARE = 1.0 / 131072.0;
+    real flicker1[SECTIONS];
+    real flicker2[SECTIONS];
+    real e1 = 0.0;
+    real e2 = 0.0;
+    bit flicker_started = 0;
+
+    task automatic advance_flicker(input real fs);
+        real corner, a, sigma;
+        if (NOISE == 0 || FLICKER_V2 <= 0.0) return;
+        sigma = $sqrt(FLICKER_V2 * $ln(10.0) / 2.0);
+        e1 = 0.0;
+        e2 = 0.0;
+        for (int k = 0; k < SECTIONS; k++) begin
+            corner = fs * LOWEST_SHARE * 10.0 ** (k / 2.0);
+            a = $exp(-2.0 * PI * corner / fs);
+            if (!flicker_started) begin
+                flicker1[k] = sigma * gaussian();
+                flicker2[k] = sigma * gaussian();
+            end else begin
+                flicker1[k] = a * flicker1[k] + $sqrt(1.0 - a * a) * sigma * gaussian();
+                flicker2[k] = a * flicker2[k] + $sqrt(1.0 - a * a) * sigma * gaussian();
+            end
+            e1 += flicker1[k];
+            e2 += flicker2[k];
+        end
+        flicker_started = 1;
+    endtask
+
     // Op-amp thermal noise at the output, sampled at the end of a phase with feedback factor beta.
     function real opamp_noise(input real beta);
         if (NOISE == 0) return 0.0;
@@ -106,7 +154,16 @@ module dulbq_model #(
 
     // Charge held by an integrator's summing node while its output rests at y.
     function automatic real held_charge(input real ci, input real y);
-        return (ci + g * (ci + CPAR)) * y;
+        return (ci + g(y) * (ci + CPAR)) * y;
+    endfunction
+
+    // Output that balances charge q when the summing node carries g(y) y on the capacitors
+    // total; two fixed-point steps, because g changes little over the swing.
+    function automatic real balance(input real q, input real cf, input real total);
+        real y;
+        y = q / (cf + g_mid * total);
+        repeat (2) y = q / (cf + g(y) * total);
+        return y;
     endfunction
 
     // CHARGE TRANSFER
@@ -122,14 +179,17 @@ module dulbq_model #(
 
     always @(posedge clk) begin : phase1
         real u, seen_out, target, q_noise, v_end;
-        if (last_rise >= 0.0) phase_s = ($realtime - last_rise) * 1e-9 / 2.0 - GAP_S;
+        if (last_rise >= 0.0) begin
+            phase_s = ($realtime - last_rise) * 1e-9 / 2.0 - GAP_S;
+            advance_flicker(1e9 / ($realtime - last_rise));
+        end
         last_rise = $realtime;
 
         u = vin - vcm;
         seen_out = y2 + opamp_noise(beta2_hold);
         q_noise = ktc_charge(ca) + ktc_charge(cb) + ktc_charge(cd);
-        target = (held_charge(ci1, y1) + ca * u - cb * seen_out + q_noise)
-                 / (ci1 + cd + g * (ci1 + cd + ca + cb + CPAR));
+        target = balance(held_charge(ci1, y1) + ca * u - cb * seen_out + q_noise + (ca + cb + cd) * e1,
+                         ci1 + cd, ci1 + cd + ca + cb + CPAR);
         v_end = (phase_s > 0.0 ? settle(y1, target, beta1, phase_s) : target) + opamp_noise(beta1);
         v1 = v_end;
         y1 = target + (1.0 - beta1) * (v_end - target);
@@ -138,7 +198,7 @@ module dulbq_model #(
     always @(negedge clk) begin : phase2
         real target, q_noise, v_end;
         q_noise = ktc_charge(cc);
-        target = (held_charge(ci2, y2) + cc * v1 + q_noise) / (ci2 + g * (ci2 + cc + CPAR));
+        target = balance(held_charge(ci2, y2) + cc * v1 + q_noise + cc * e2, ci2, ci2 + cc + CPAR);
         v_end = (phase_s > 0.0 ? settle(y2, target, beta2, phase_s) : target) + opamp_noise(beta2);
         y2 = target + (1.0 - beta2) * (v_end - target);
         vout = vcm + v_end;

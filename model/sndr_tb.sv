@@ -17,9 +17,12 @@ module sndr_tb;
     parameter real CUNIT = 248.65e-15;
     parameter real CPAR = 0.1e-12;
     parameter real A0_DB = 74.0;
+    parameter real A0_LOW_DB = A0_DB;
+    parameter real A0_HIGH_DB = A0_DB;
     parameter real GBW_HZ = 40e6;
     parameter real SLEW_V_PER_S = 25e6;
     parameter real NOISE_V_RTHZ = 25e-9;
+    parameter real FLICKER_V2 = 0.0;
     parameter real TEMP_C = 27.0;
     parameter integer NOISE = 1;
     parameter integer SEED = 1;
@@ -27,7 +30,8 @@ module sndr_tb;
     tone_tb #(
         .NARROW(NARROW), .BIN(BIN), .RECORD(RECORD), .SETTLE(SETTLE), .AMPLITUDE(AMPLITUDE),
         .CI1(CI1), .CA(CA), .CB(CB), .CD(CD), .CI2(CI2), .CC(CC), .CUNIT(CUNIT), .CPAR(CPAR),
-        .A0_DB(A0_DB), .GBW_HZ(GBW_HZ), .SLEW_V_PER_S(SLEW_V_PER_S), .NOISE_V_RTHZ(NOISE_V_RTHZ),
+        .A0_DB(A0_DB), .A0_LOW_DB(A0_LOW_DB), .A0_HIGH_DB(A0_HIGH_DB), .GBW_HZ(GBW_HZ),
+        .SLEW_V_PER_S(SLEW_V_PER_S), .NOISE_V_RTHZ(NOISE_V_RTHZ), .FLICKER_V2(FLICKER_V2),
         .TEMP_C(TEMP_C), .NOISE(NOISE), .SEED(SEED)
     ) run ();
 

@@ -18,9 +18,12 @@ module tone_tb;
     parameter real CUNIT = 248.65e-15;
     parameter real CPAR = 0.1e-12;
     parameter real A0_DB = 74.0;
+    parameter real A0_LOW_DB = A0_DB;
+    parameter real A0_HIGH_DB = A0_DB;
     parameter real GBW_HZ = 40e6;
     parameter real SLEW_V_PER_S = 25e6;
     parameter real NOISE_V_RTHZ = 25e-9;
+    parameter real FLICKER_V2 = 0.0;
     parameter real TEMP_C = 27.0;
     parameter integer NOISE = 0;
     parameter integer SEED = 1;
@@ -35,7 +38,8 @@ module tone_tb;
 
     dulbq_model #(
         .CI1(CI1), .CA(CA), .CB(CB), .CD(CD), .CI2(CI2), .CC(CC), .CUNIT(CUNIT), .CPAR(CPAR),
-        .A0_DB(A0_DB), .GBW_HZ(GBW_HZ), .SLEW_V_PER_S(SLEW_V_PER_S), .NOISE_V_RTHZ(NOISE_V_RTHZ),
+        .A0_DB(A0_DB), .A0_LOW_DB(A0_LOW_DB), .A0_HIGH_DB(A0_HIGH_DB), .GBW_HZ(GBW_HZ),
+        .SLEW_V_PER_S(SLEW_V_PER_S), .NOISE_V_RTHZ(NOISE_V_RTHZ), .FLICKER_V2(FLICKER_V2),
         .REF_NARROW(NARROW), .TEMP_C(TEMP_C), .NOISE(NOISE), .SEED(SEED)
     ) dut (
         .clk(clk), .narrow(NARROW[0]), .trim(4'b1000), .vin(vin), .vcm(vcm), .vout(vout)

@@ -179,15 +179,29 @@ test model-slew-4 {a step that falls short stops} -body {
 } -returnCodes error -match glob -result {*not down by 0.300 V*}
 
 # NOISE
-test model-noise-1 {the floor is the lowest density inside the band} -body {
-    set frequencies {1e5 1e6 4e6 1e7 4e7 1e8}
-    set densities {9e-8 4e-8 3e-8 2.5e-8 2.7e-8 2e-8}
-    model::noise_floor $frequencies $densities 4e6 4e7
-} -result 2.5e-8
+test model-noise-1 {the floor is the power mean of the density over frequency in the band} -body {
+    set frequencies {1e5 1e6 2e6 3e6 1e7}
+    set densities [list 9e-8 1e-8 [expr {sqrt(3) * 1e-8}] [expr {sqrt(5) * 1e-8}] 2e-8]
+    format %.4e [model::noise_floor $frequencies $densities 1e6 3e6]
+} -result [format %.4e [expr {sqrt(3) * 1e-8}]]
 
-test model-noise-2 {no density inside the band stops} -body {
-    model::noise_floor {1e5 1e6} {9e-8 4e-8} 4e6 4e7
-} -returnCodes error -match glob -result {*no noise density*}
+test model-noise-2 {a band with fewer than two densities stops} -body {
+    model::noise_floor {1e5 1e6 5e6} {9e-8 4e-8 3e-8} 4e6 4e7
+} -returnCodes error -match glob -result {*fewer than two*}
+
+test model-flicker-1 {a 1/f density over a white floor gives back its coefficient} -body {
+    set frequencies {}
+    set densities {}
+    foreach f {1e3 2e3 5e3 1e4 2e4 5e4 1e5 2e5} {
+        lappend frequencies $f
+        lappend densities [expr {sqrt(3e-10 / $f + 25e-9 ** 2)}]
+    }
+    format %.4e [model::flicker $frequencies $densities 25e-9 1e3 2e5]
+} -result 3.0000e-10
+
+test model-flicker-2 {a density at the white floor has no flicker} -body {
+    model::flicker {1e3 1e4 1e5} {25e-9 25e-9 25e-9} 25e-9 1e3 2e5
+} -result 0.0
 
 # SPECTRUM
 test model-gain-1 {half the amplitude reads -6.02 dB, inverted too} -body {
@@ -267,6 +281,52 @@ test model-icarus-3 {kT/C alone gives the SNDR that the charge noise predicts} -
     icarus::run sndr_tb {NOISE_V_RTHZ 0 GBW_HZ 1e12 SLEW_V_PER_S 1e12} $path
     set sndr [model::sndr_db [wave::column [wave::read $path] vout] 163 819]
     list [expr {$expected > 66 && $expected < 72}] [expr {abs($sndr - $expected) < 0.4}]
+} -result {1 1}
+
+test model-icarus-5 {op-amp flicker alone gives the SNDR that its 1/f density predicts} -body {
+    # Each op-amp's slow input error e adds (ca + cb + cd) e of charge to integrator 1, or cc e to
+    # integrator 2, in every transfer. A density kf/f puts kf/k into bin k of the record. Kelvin
+    # zero silences kT/C.
+    set n 16384
+    set kf 3.84e-10
+    set unit 248.65e-15
+    set g [expr {10 ** (-74 / 20.0)}]
+    set cp 0.1e-12
+    foreach name {ci1 ca cb cd ci2 cc} units {9 4 4 5 11 3} {set $name [expr {$units * $unit}]}
+    set d1 [expr {$ci1 + $cd + $g * ($ci1 + $cd + $ca + $cb + $cp)}]
+    set n1 [expr {$ci1 + $g * ($ci1 + $cp)}]
+    set d2 [expr {$ci2 + $g * ($ci2 + $cc + $cp)}]
+    set n2 [expr {$ci2 + $g * ($ci2 + $cp)}]
+    set power 0.0
+    for {set k 1} {$k <= 819} {incr k} {
+        set w [expr {2 * acos(-1) * $k / $n}]
+        set ar [expr {$d1 - $n1 * cos($w)}]
+        set ai [expr {$n1 * sin($w)}]
+        set br [expr {$d2 - $n2 * cos($w)}]
+        set bi [expr {$n2 * sin($w)}]
+        set re [expr {$ar * $br - $ai * $bi + $cb * $cc * cos($w)}]
+        set im [expr {$ar * $bi + $ai * $br - $cb * $cc * sin($w)}]
+        set den [expr {$re * $re + $im * $im}]
+        if {$k == 163} continue
+        set q1 [expr {($ca + $cb + $cd) ** 2 * $kf / $k}]
+        set q2 [expr {$cc * $cc * $kf / $k}]
+        set power [expr {$power + ($q1 * $cc * $cc + $q2 * ($ar * $ar + $ai * $ai)) / $den}]
+    }
+    set expected [expr {10 * log10(0.25 ** 2 / 2 / $power)}]
+    set path [file join $::scratch sndr_model.txt]
+    icarus::run sndr_tb [list TEMP_C -273.15 NOISE_V_RTHZ 0 FLICKER_V2 $kf GBW_HZ 1e12 SLEW_V_PER_S 1e12] $path
+    set sndr [model::sndr_db [wave::column [wave::read $path] vout] 163 819]
+    list [expr {$expected > 57 && $expected < 63}] [expr {abs($sndr - $expected) < 1.0}]
+} -result {1 1}
+
+test model-icarus-6 {a gain flat over the swing gives no distortion, one that falls at an end does} -body {
+    set path [file join $::scratch sndr_model.txt]
+    set sdr {}
+    foreach low {74 40} {
+        icarus::run sndr_tb [list NOISE 0 A0_DB 74 A0_LOW_DB $low A0_HIGH_DB 74] $path
+        lappend sdr [model::sndr_db [wave::column [wave::read $path] vout] 163 819]
+    }
+    list [expr {[lindex $sdr 0] > 150}] [expr {[lindex $sdr 1] < 60}]
 } -result {1 1}
 
 test model-icarus-4 {GBW and slew follow the bias law in both modes} -setup {

@@ -128,8 +128,12 @@ charge balance at the end of its transfer gives
     integrator 1, phase 1:  y1 = (N1 y1' + ca u - cb y2' + q1) / (ci1 + cd + g (ci1 + cd + ca + cb + cp))
     integrator 2, phase 2:  y2 = (N2 y2' + cc v1 + q2) / (ci2 + g (ci2 + cc + cp))
 
-where N = ci + g (ci + cp) and the primed values are the held outputs. The output moves toward
-this target during the phase (half the clock period less the 4 ns gap). It slews while the step
+where N = ci + g (ci + cp) and the primed values are the held outputs. g follows the output
+swing as a parabola through 1/A0 measured with the output at VCM and 0.25 V below and above it,
+so the target is found in two fixed-point steps. This is the model's only distortion, because
+the switches settle fully and the 0.5 Vpp tone near fc/5 never reaches the slew limit.
+
+The output moves toward this target during the phase (half the clock period less the 4 ns gap). It slews while the step
 is larger than the slew rate times tau, then settles with tau = 1/(2 pi beta GBW), where beta is
 (ci1 + cd)/(ci1 + cd + ca + cb + cp) in integrator 1 and ci2/(ci2 + cc + cp) in integrator 2.
 The next stage samples the settled output, while the integrator keeps the target plus (1 - beta)
@@ -138,9 +142,13 @@ of the remaining error, because the rest stays on the input capacitors.
 Noise comes from a fixed seed. Each switched capacitor adds a charge of sqrt(kT C) at its
 sampling and again at its transfer (q1 from ca, cb and cd, q2 from cc). Each op-amp adds an
 output error of variance en^2 pi GBW / (2 beta) at the end of its transfer, and so does
-integrator 2 in its hold phase, where cb samples VOUT. The density en is the white floor of the
-op-amp's input-referred .noise density from fs to GBW, so it is an estimate. Flicker noise is not
-modelled.
+integrator 2 in its hold phase, where cb samples VOUT. The density en is the power mean of the
+op-amp's input-referred .noise density from fs to GBW. Flicker is a slow input error e of each
+op-amp, which adds (ca + cb + cd) e to integrator 1's charge and cc e to integrator 2's in every
+transfer. It is a sum of ten first-order sections, two to a decade from fs/131072 to a quarter
+of fs, each holding kf ln(10)/2 of power, so that its density is close to kf/f. kf is the median
+of (density^2 - en^2) f from 1 kHz to fc. Both densities come from .noise, which sees no
+switching, so the noise figures are estimates.
 
 | Parameter | Default | Set by the model bench from |
 |---|---|---|
@@ -148,15 +156,18 @@ modelled.
 | CUNIT | 248.65 fF | an AC run of one unit at the corner |
 | CPAR | 0.1 pF | estimate, as in the op-amp bench |
 | A0_DB, GBW_HZ | 74 dB, 40 MHz | open loop with integrator 1's integrating load |
+| A0_LOW_DB, A0_HIGH_DB | A0_DB | the same loop with its output 0.25 V below and above VCM |
 | SLEW_V_PER_S | 25 V/us | 0.6 V steps of integrator 1 in its integrating phase, the slower direction |
-| NOISE_V_RTHZ | 25 nV/rtHz | .noise of the same loop (an estimate) |
+| NOISE_V_RTHZ | 25 nV/rtHz | .noise of the same loop, white floor (an estimate) |
+| FLICKER_V2 | 0 | .noise of the same loop, 1/f fit (an estimate) |
 | REF_NARROW | 0 | mode in which GBW and slew were measured |
 | TEMP_C, NOISE, SEED | 27, 0, 1 | corner temperature, on for SNDR, 1 |
 
 The testbenches are model/tone_tb.sv, which records VIN and VOUT at the end of every phase 2
 for a tone of BIN periods over RECORD clock periods, and model/sndr_tb.sv, which runs it for
 2^14 clock periods of a 0.5 Vpp tone in bin 163 (fs/100.5, near fc/5) with noise on. The gain is
-a DFT at the tone's bin, and SNDR is the tone's bin against every other bin from 1 to fc.
+a DFT at the tone's bin, and SNDR is the tone's bin against every other bin from 1 to fc. The
+bench runs sndr_tb once more with noise off, for the distortion alone (sdr_db).
 `tclsh model/sweep.tcl NARROW OUTFILE` writes the model's gain from fc/20 to 10 fc (40 tones,
 each moved to a whole-period bin of a 4096-period record, the top one just below fs/2).
 
@@ -169,9 +180,10 @@ two-period record reads -3.0328 dB against -3.0329 dB from the tone bench's four
 | Figure | From |
 |---|---|
 | units_*, cunit_ff | the netlist and a run of one unit |
-| a0_db, gbw_mhz, slew_v_us, noise_nv_rthz | block runs of the extracted bias and op-amp |
+| a0_db, a0_low_db, a0_high_db, gbw_mhz, slew_v_us | block runs of the extracted bias and op-amp |
+| noise_nv_rthz, flicker_nv_rthz_1khz | .noise of the same runs (estimates) |
 | tone_gain_fc_db | the whole filter with the extracted core |
-| gain_fc_db, sndr_db | the model |
+| gain_fc_db, sdr_db, sndr_db | the model |
 | err_db | model against transistors |
 
 ## Control logic
