@@ -201,21 +201,28 @@ places it in front of the model, so that a written frame sets the model's NARROW
 - A frame of any other length, SCK with CSB high and a frame with no SCK edge leave the outputs
   as they were.
 - RSTB low clears the register at once to wide mode and code 1000, also in the middle of a
-  frame. The rest of that frame is then ignored, because its count stays short of five.
-- The bit count is never cleared by CSB, because that clear would race the load on the same
-  edge. Each CSB rise instead flips a token, and the first SCK of the next frame sees the token
+  frame. Reset leaves the count at seven and the two tokens below equal, so the rest of that
+  frame is ignored whatever its length.
+- The bit count is never cleared by CSB, because that clear would race the load on the rising
+  edge. Each CSB fall instead flips a token, and the first SCK of the frame sees the token
   changed and restarts the count at one. The count saturates at seven, so a frame of 13 bits
   never comes back round to five.
+- CSB must be high and SCK low before RSTB rises. An unknown CSB at the release keeps the tokens
+  unknown in the gate netlist until the next reset, although the RTL reads it as high.
 
 benches/logic_tb.sv drives the pins from X with RSTB low, sends frames of 0, 2, 3, 4, 5, 6 and
-13 bits alone and back to back, resets in the middle of a frame, and reads the model's bias
-current, GBW and slew after each write. It prints failures = N, which the logic row holds at
+13 bits alone and back to back, resets in the middle of a frame (with three and with five bits
+after the reset), and reads the model's bias current, GBW and slew after each write. The bias is
+checked against its targets (10 uA wide, 2.5 uA narrow at code 1000), a step of 4 to 5% per
+code and the ladder's reach, not against the model's own law. Outputs are checked 10 ns after
+CSB rises, which the routed netlist also meets. It prints failures = N, which the logic row holds at
 zero. The planted slip tests/faults/frame_count_wraps.patch lets the count wrap from seven to
 zero, so a frame of 13 bits loads its last five bits.
 
 benches/flow.tcl takes the register through the stock OpenROAD flow for sky130hd (flow/config.mk,
 flow/constraint.sdc) in a work folder of its own, then times the routed block in OpenSTA at
 ss_100C_1v60 and ff_n40C_1v95 with a 5% derate on both sides (flow/timing.tcl). SCK is
-constrained at 10 MHz. CSB is a second clock, because it loads the outputs, and it is timed
-against SCK as if it rose half a period after SCK's last rise. The bench prints route DRC,
+constrained at 10 MHz. CSB is a second clock, because it loads the outputs and flips the frame
+token, and it is timed against SCK as rising half a period after an SCK rise and falling 20 ns
+before the next one. The bench prints route DRC,
 antenna, KLayout DRC and constraint issues as violations, and the worst setup and hold slack.
