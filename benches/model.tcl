@@ -136,14 +136,15 @@ if {[catch {
 } message]} {fail $message}
 
 # TRANSISTOR FILTER ON THE CORNER TONE
-# Two tone periods settle and two are recorded, which reads within 0.002 dB of a four-period record.
+# One tone period from rest settles and the next is recorded. The model runs the same window from
+# rest, so the start-up transient, about 0.03 dB at the end of the first period, appears on both sides.
 set deck "* model bench: the filter on the corner tone\n$header\n$netlist\n"
 append deck ".include [file join $root cells dulbq.spice]\n.include [file join $root benches filter_fixture.spice]\n"
 append deck [string map [list @FS $fs] {
 .param fs=@FS
 .param ftone={fs/20}
-.param settle_periods=2
-.param record_periods=2
+.param settle_periods=1
+.param record_periods=1
 .param tstop={(settle_periods+record_periods)/ftone}
 Vsrc vsrc 0 sin(0.6 0.25 {ftone})
 .option method=gear
@@ -154,7 +155,7 @@ append deck "set wr_singlescale\nset wr_vecnames\nwrdata [file join $dir tone.tx
 spice tone $deck
 if {[catch {
     set record [wave::read [file join $dir tone.txt]]
-    lassign [tone::gains_db $record v(xdut.p2) $env(SIGNOFF_VDD) v(vsrc) v(vout) 40 {2}] tone_gain_db
+    lassign [tone::gains_db $record v(xdut.p2) $env(SIGNOFF_VDD) v(vsrc) v(vout) 20 {1}] tone_gain_db
 } message]} {fail $message}
 
 # MODEL
@@ -166,6 +167,9 @@ if {[catch {
     icarus::run tone_tb [concat $parameters NOISE 0] [file join $dir tone_model.txt]
     set record [wave::read [file join $dir tone_model.txt]]
     set model_gain_db [model::gain_db [wave::column $record vin] [wave::column $record vout] 4]
+    icarus::run tone_tb [concat $parameters NOISE 0 SETTLE 20 RECORD 20 BIN 1] [file join $dir window_model.txt]
+    set record [wave::read [file join $dir window_model.txt]]
+    set window_gain_db [model::gain_db [wave::column $record vin] [wave::column $record vout] 1]
     icarus::run sndr_tb [concat $parameters NOISE 1] [file join $dir sndr_model.txt]
     set record [wave::read [file join $dir sndr_model.txt]]
     set sndr_db [model::sndr_db [wave::column $record vout] 163 [expr {16384 / 20}]]
@@ -177,7 +181,8 @@ if {[catch {
 # FIGURES
 puts "Block runs on the $core core (bias and op-amp, with integrator 1's load): a0_db, a0_low_db, a0_high_db (output at VCM, 0.25 V below and above), gbw_mhz, slew_v_us, noise_nv_rthz, flicker_nv_rthz_1khz."
 puts "Unit capacitor at this corner, counted units from the netlist: cunit_ff, units_*."
-puts "Whole filter with the $core core: tone_gain_fc_db. Model, fed by the figures above: gain_fc_db, sdr_db (noise off), sndr_db."
+puts "Whole filter with the $core core: tone_gain_fc_db, over the second tone period from rest. Model, fed by the figures above: gain_fc_db in steady state, window_gain_fc_db over the same window as the filter, sdr_db (noise off), sndr_db."
+puts "err_db compares window_gain_fc_db with tone_gain_fc_db."
 puts "The noise densities are estimates from .noise: the white floor is the power mean from fs to GBW, the flicker a 1/f fit from 1 kHz to fc. The model adds kT/C and this op-amp noise, seed $seed. Its only distortion is the op-amp's gain over the swing."
 foreach name {ci1 ca cb cd ci2 cc} {puts [format "units_%s = %d" $name [dict get $caps $name]]}
 puts [format "cunit_ff = %.3f" $cunit_ff]
@@ -189,7 +194,8 @@ puts [format "slew_v_us = %.3f" [expr {$slew_v_per_s / 1e6}]]
 puts [format "noise_nv_rthz = %.3f" [expr {$noise_v_rthz * 1e9}]]
 puts [format "flicker_nv_rthz_1khz = %.3f" [expr {sqrt($flicker_v2 / 1e3) * 1e9}]]
 puts [format "gain_fc_db = %.4f" $model_gain_db]
+puts [format "window_gain_fc_db = %.4f" $window_gain_db]
 puts [format "tone_gain_fc_db = %.4f" $tone_gain_db]
-puts [format "err_db = %.4f" [model::err_db $model_gain_db $tone_gain_db]]
+puts [format "err_db = %.4f" [model::err_db $window_gain_db $tone_gain_db]]
 puts [format "sdr_db = %.2f" $sdr_db]
 puts [format "sndr_db = %.2f" $sndr_db]

@@ -118,9 +118,14 @@ control logic.
      - The start-up bench runs at the code that the trim search picks for that process at 27 C
        and 1.8 V. The bias runs in moderate to weak inversion, where it drifts -18.7% and +17.5%
        at the corner ends, and the trim step was widened to 3.7% of R to cover the resistor
-       spread at that inversion level.
-     - startup and trim at every corner (bias_drift reported).
-     - Closed on the schematic.
+       spread at that inversion level. The control register resets to code 1000, and the
+       datasheet asks for the trimmed code after every reset. No centring of code 1000 meets
+       both ends, because their ratio (1.383/0.709 = 1.95) exceeds that of the window
+       (1.3/0.7 = 1.86).
+     - startup and trim at every corner (bias_drift reported). Start-up bench runs of a copy
+       with the code held at 1000 on the extracted core: +38.3% at ff, 85 C, 1.98 V and -29.1%
+       at ss, -40 C, 1.62 V (wide), +38.6% and -28.8% (narrow).
+     - Closed on the extracted core, with the reset code's spread stated in the datasheet.
 
 Review of the changes
 ---------------------
@@ -224,7 +229,9 @@ Second review
      - Plant a circuit slip that the model does not read (a plain transmission gate as the input
        switch).
      - fault_model with the model.
-     - Open: the model is not built (listed).
+     - Closed: a plain transmission gate moved the gain at ss, wide by only 0.21 dB (design
+       notes), so the planted slip is a plain nfet (nsw) as the input switch, -3.60 dB against
+       -3.03 dB. tests/faults/input_switch_nfet.patch must fail spec:model_agree.
    * - R17
      - The decks stepped at a fixed 1 ns, so the narrow runs cost four times the wide ones, and CI
        had no time margin once the core is drawn.
@@ -238,32 +245,37 @@ Second review
      - Minor
      - The model adds the op-amp's noise from .noise, marked as an estimate.
      - sndr with the model.
-     - Open: the model is not built (listed).
+     - Closed: the model adds the white and the flicker density of .noise (finding M1). The
+       stretch row is then missed, with its worst figure printed by sign-off and the datasheet.
    * - R19
      - VOUT moves up to 114 mV at the start of phase 1 and is valid at the end of phase 2 only.
      - Minor
      - The datasheet states it. The tone and response benches sample at the end of phase 2.
      - The datasheet.
-     - Open: the datasheet is not built (listed).
+     - Closed: the datasheet's Output timing section states it, with the review's figures marked
+       as such. No sign-off row measures the phase-1 step.
    * - R20
      - The summing nodes dip to -0.27 V at the clock edges.
      - Minor
      - Early phases rising ahead of their phase were tried and taken back: sum1's dip stayed at
        -0.28 V and the settle step grew 3% at ff, -40 C (design notes).
      - switch_forward on the tone bench.
-     - Open, listed with its figure.
+     - Closed for switch_forward by 1 pF on v1 (worst 0.1954 V at every corner). switch_stress
+       stays listed at 2.157 V after three recorded attempts (design notes).
    * - R21
      - The control register's bit count, cleared by CSB, races the load on CSB's rising edge.
      - Minor
      - The count restarts with the first SCK of a frame; the bench sends 4, 5, 6 and 13 bits.
      - logic_bench.
-     - Open: the logic is not built (listed).
+     - Closed: logic_bench met with 0 failures. The count now restarts on a token flipped by
+       CSB's fall (finding L1). tests/faults/frame_count_wraps.patch must fail spec:logic_bench.
    * - R22
      - Narrowing at 4 MHz cuts the slew to about 6 V/us until the clock drops.
      - Minor
      - The datasheet gives the order of a mode change.
      - The datasheet.
-     - Open: the datasheet is not built (listed).
+     - Closed: the datasheet's Changing the mode section gives the order, with the review's
+       figures marked as such.
 
 Review of the second changes
 ----------------------------
@@ -286,10 +298,9 @@ copies of the blocks and tone runs at ss and ff in both modes.
      - sum1 still dips to -0.25 to -0.29 V at ss and ff with the early phases rising ahead of
        their phase, so switch_forward misses at ss and ff and switch_stress at ff.
      - Serious
-     - None yet. The rows are listed in signoff/pending with their figures, and the early-phase
-       change was taken back.
+     - 1 pF on v1 (XCv1). The early-phase change was taken back.
      - switch_stress and switch_forward on the tone bench.
-     - Open, listed.
+     - switch_forward closed (0.1954 V). switch_stress open at 2.157 V, listed.
    * - D2
      - The nulling gate reads 1.466 V at ss, -40 C, 1.62 V with res low and up to 1.506 V at code
        0000, over the 1.45 V budget, with the replica source near its saturation voltage.
@@ -318,3 +329,70 @@ copies of the blocks and tone runs at ss and ff in both modes.
      - None needed. The stress rows are judged over the recorded periods after the start.
      - The review's switch bench at ss, -40 C.
      - Closed.
+
+Review of the model and the control logic
+-----------------------------------------
+
+The model, its bench and tests, the control register with its testbench and fault, and the flow
+script were read once by a reviewer who had no part in them, with Icarus runs of copies (the
+model, the register's RTL and its routed netlist). ngspice and the flow were not run in this
+review. The planted fault's -3.60 dB was taken from the patch's header.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 20 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - M1
+     - The model left out op-amp flicker. At ss, wide the bench's .noise read 181 nV/rtHz at
+       10 kHz against a white floor of 23 nV/rtHz, and the excess alone limits the SNDR to about
+       61 dB. The white floor was also the lowest density from fs to GBW, not its mean.
+     - Medium
+     - Flicker as a sum of first-order sections, fitted to .noise from 1 kHz to fc, enters each
+       integrator as a slow input error. The white floor is the power mean from fs to GBW.
+     - model-flicker-1, model-flicker-2, model-noise-1 and model-icarus-5 (tcltests), sndr with
+       the model.
+     - Closed. SNDR at ss, wide went from 60.05 to 57.79 dB, so the stretch row is missed.
+   * - M2
+     - The model had no distortion, so sndr_db was an SNR. With noise off it read 205.8 dB.
+     - Medium
+     - 1/A0 follows the output swing through A0 measured at VCM and 0.25 V below and above it.
+       The bench prints the distortion alone as sdr_db.
+     - model-icarus-6 (tcltest), the model bench.
+     - Closed. sdr_db 96.9 dB at ss, wide.
+   * - L1
+     - CSB low, three bits, an RSTB pulse, five bits, CSB high loaded the last five bits,
+       because reset set the tokens apart.
+     - Medium
+     - The token flips on CSB's fall, and reset leaves the tokens equal and the count at seven.
+     - logic_bench, case "reset in a frame, five bits after it", which fails on the old RTL.
+     - Closed.
+   * - L2
+     - With CSB unknown at the release of RSTB the routed netlist keeps its outputs unknown
+       until the next reset, while the RTL reads CSB as high. The bench's check 1 ns after CSB
+       rose gave 15 false failures on the netlist.
+     - Low
+     - The datasheet asks for CSB high and SCK low before RSTB rises. The bench checks 10 ns
+       after CSB rises.
+     - logic_bench. The netlist was simulated by the reviewer only.
+     - Closed in the documents. No gate-level bench runs in CI.
+   * - L3
+     - The testbench's bias checks used the model's own trim step and exponent, so they could
+       not disagree with the model.
+     - Low
+     - The bench checks 10 uA and 2.5 uA at code 1000, 4 to 5% per code step and the ladder's
+       reach of -18% and +30%.
+     - logic_bench.
+     - Closed.
+   * - F1
+     - No fault found in the flow script or its constraints. The slow corner is timed at
+       ss_100C_1v60 only, and the fast at ff_n40C_1v95, the kit's nearest to 1.98 V.
+     - None
+     - None needed.
+     - flow_slack.
+     - Noted.

@@ -173,17 +173,20 @@ each moved to a whole-period bin of a 4096-period record, the top one just below
 
 The model bench, benches/model.tcl, runs once per corner and mode. It counts the units in the
 netlist, simulates one unit, runs the bias and two op-amps (open loop for A0, GBW and .noise,
-integrating phase for the steps), runs the transistor filter on the corner tone for two settling
-and two recorded tone periods, and then the model with those figures. At ss in the wide mode the
-two-period record reads -3.0328 dB against -3.0329 dB from the tone bench's four periods.
+integrating phase for the steps), runs the transistor filter on the corner tone from rest for two
+tone periods, and then the model with those figures. The gain is read over the second period on
+both sides, so the start-up transient (about 0.03 dB) is common to both, and err_db compares the
+two. This halves the transistor run against a steady-state record. At ss in the wide mode the
+window read -3.0025 dB on the transistors and -3.0043 dB in the model, whose steady-state gain
+is -3.0322 dB (the tone bench reads -3.0328 dB there).
 
 | Figure | From |
 |---|---|
 | units_*, cunit_ff | the netlist and a run of one unit |
 | a0_db, a0_low_db, a0_high_db, gbw_mhz, slew_v_us | block runs of the extracted bias and op-amp |
 | noise_nv_rthz, flicker_nv_rthz_1khz | .noise of the same runs (estimates) |
-| tone_gain_fc_db | the whole filter with the extracted core |
-| gain_fc_db, sdr_db, sndr_db | the model |
+| tone_gain_fc_db | the whole filter with the extracted core, second period from rest |
+| gain_fc_db, window_gain_fc_db, sdr_db, sndr_db | the model (steady state, the same window, noise off, noise on) |
 | err_db | model against transistors |
 
 ## Control logic

@@ -83,13 +83,26 @@ Each entry is a failure seen in a simulation, with its cause and the fix that wa
 - Cause: ca, cb and cd switch their signal plates together while the op-amp side is floating or
   just connected, and cd's plate is joined to v1 itself, which drops from 0.80 to 0.50 V. The
   op-amp cannot hold its input during the first nanoseconds.
-- Attempt: the early phases were made the early tap itself, so that they rose two stages ahead of
-  their phase and the op-amp side closed before the signal plates moved. r2's dip fell to
+- Attempt 1: the early phases were made the early tap itself, so that they rose two stages ahead
+  of their phase and the op-amp side closed before the signal plates moved. r2's dip fell to
   -0.12 V but sum1's stayed at -0.25 to -0.29 V, because the dip now came on sum1 directly when p1
   rose. The settle bench's step grew to 0.412 V at ff, -40 C, outside its 2% guard, where the
   phase-2 to early-phase gap had shrunk to 1.7 ns. The change was taken back, and the early phases
   are again the AND of the early tap and their phase.
-- Open: switch_forward and switch_stress are listed in signoff/pending with their figures.
+- Attempt 2: the bootstrapped switches' clock drivers were doubled and XMOFF widened (see the
+  precharge pfet above). Their internal nodes moved by under 1 mV, and stay 11 to 16 mV above VDD
+  at ff from the clock edges' feedthrough.
+- Attempt 3, kept: a 1 pF MIM capacitor from v1 to VSS (XCv1 in dulbq_int1), so that v1 holds when
+  cd's plate joins it. In a tone run of a copy at ff in the narrow mode the worst voltage across
+  a device fell from 2.23 to 2.157 V and the worst forward bias from 0.29 to 0.195 V. In the full
+  sign-off run switch_forward is met at every corner (worst 0.1954 V at tt, wide). The op-amp
+  benches carry the same 1 pF in integrator 1's loads. It costs about 5% of op-amp 1's GBW and a
+  quarter of its slew rate at ss, wide (26.99 MHz and 14.5 V/us in the model bench, from 28.42 MHz
+  and 19.4 V/us), and the wide settle row reads 88.2 ns at ss, -40 C (from 70.7 ns, limit 110 ns).
+  The worst phase margin is unchanged at 62.8 degrees.
+- Open: switch_stress stays listed in signoff/pending at 2.157 V (ff, narrow). The bootstrapped
+  switches' internal nodes alone read 1.991 to 1.996 V at ff, above the 1.98 V limit, so no change
+  at the summing node can meet the row by itself.
 
 ## Narrow runs cost more than wide ones
 - Seen: one narrow tone run at tt took 205 s on a quiet machine with the transient's largest step
