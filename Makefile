@@ -97,10 +97,12 @@ pending:
 # MODEL AGAINST THE TRANSISTORS
 model: check-corner check-mode layout
 	@echo "model bench, corner $(CORNER), mode $(MODE) (narrow=$(NARROW))"
-	@echo "  from block runs on the extracted core (bias, op-amp with integrator 1's load): a0_db, gbw_mhz, slew_v_us, noise_nv_rthz (a .noise estimate)"
+	@echo "  from block runs on the extracted core (bias, op-amp with integrator 1's load): a0_db, a0_low_db, a0_high_db, gbw_mhz, slew_v_us"
+	@echo "  from .noise of the same op-amp run (estimates): noise_nv_rthz, flicker_nv_rthz_1khz"
 	@echo "  from a run of one capacitor unit and the unit counts in the netlist: cunit_ff, units_*"
-	@echo "  from the whole filter with the extracted core: tone_gain_fc_db"
-	@echo "  from the model in Icarus, fed by the above: gain_fc_db, sndr_db; err_db compares the two gains"
+	@echo "  from the whole filter with the extracted core, second tone period from rest: tone_gain_fc_db"
+	@echo "  from the model in Icarus, fed by the above: gain_fc_db, window_gain_fc_db, sdr_db, sndr_db (estimate)"
+	@echo "  err_db compares window_gain_fc_db (model) with tone_gain_fc_db (transistors)"
 	signoff sim $(CONFIG) model --corner $(CORNER) --at narrow=$(NARROW)
 
 # DATASHEET
