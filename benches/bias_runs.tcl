@@ -1,6 +1,7 @@
 # ngspice runs of the bias block with its op-amp loads, for the trim and startup benches.
-# Both modes are simulated side by side: one bias block wide and one narrow, each output
-# sunk through an ammeter from the ib pin of an op-amp.
+# One bias block runs wide and then narrow in the same ngspice run, as the IP has one block for
+# both modes, so that a mismatch sample holds for both. Each output sinks through an ammeter from
+# the ib pin of an op-amp.
 source [file join [file dirname [info script]] .. meas trim.tcl]
 source [file join [file dirname [info script]] .. meas figures.tcl]
 
@@ -36,24 +37,15 @@ proc bias::trim_pins {code supply {ramp ""}} {
 
 proc bias::fixture {code supply} {
     return [trim_pins $code $supply][string map [list @S $supply] {
-Vnarrow_on narrow_src 0 @S
-Rnarrow_on narrow_src narrow_on 1k
-Rnarrow_off narrow_off 0 1k
-
-Xwide vdd 0 narrow_off t3 t2 t1 t0 sw1 sw2 bias
-Xnarrow vdd 0 narrow_on t3 t2 t1 t0 sn1 sn2 bias
-Vwide1 aw1 sw1 0
-Vwide2 aw2 sw2 0
-Vnarrow1 an1 sn1 0
-Vnarrow2 an2 sn2 0
-Xaw1 vdd 0 0 0 ow1 aw1 opamp
-Xaw2 vdd 0 0 0 ow2 aw2 opamp
-Xan1 vdd 0 0 0 on1 an1 opamp
-Xan2 vdd 0 0 0 on2 an2 opamp
-Cow1 ow1 0 1p
-Cow2 ow2 0 1p
-Con1 on1 0 1p
-Con2 on2 0 1p
+Vnarrow narrow_src 0 0
+Rnarrow narrow_src narrow 1k
+Xbias vdd 0 narrow t3 t2 t1 t0 s1 s2 bias
+Vout1 a1 s1 0
+Vout2 a2 s2 0
+Xamp1 vdd 0 0 0 o1 a1 opamp
+Xamp2 vdd 0 0 0 o2 a2 opamp
+Co1 o1 0 1p
+Co2 o2 0 1p
 }]
 }
 
@@ -84,13 +76,13 @@ proc bias::ratios {code supply temp} {
     set deck "* bias operating point, code $code, $supply V, $temp C\n[header]\n"
     append deck ".include $::env(SIGNOFF_NETLIST)\n.temp $temp\nVdd vdd 0 $supply\n"
     append deck [fixture $code $supply]
-    append deck ".control\nset num_threads=1\nop\n"
-    foreach output $outputs {append deck "print i(v$output)\n"}
+    append deck ".control\nset num_threads=1\nop\nlet wide1 = i(vout1)\nlet wide2 = i(vout2)\nprint wide1\nprint wide2\n"
+    append deck "alter vnarrow dc=$supply\nop\nlet narrow1 = i(vout1)\nlet narrow2 = i(vout2)\nprint narrow1\nprint narrow2\n"
     append deck ".endc\n.end\n"
     set text [run $name $deck]
     set result {}
     foreach output $outputs goal $target {
-        lappend result [expr {[figures::value $text "i(v$output)"] / $goal}]
+        lappend result [expr {[figures::value $text $output] / $goal}]
     }
     return $result
 }

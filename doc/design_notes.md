@@ -113,14 +113,18 @@ Each entry is a failure seen in a simulation, with its cause and the fix that wa
   -3.0332 dB, with 174,000 and 87,000 time points. The saving is smaller than the step ratio
   because the clock edges set the step for most of the run.
 
-## Trim misses 5% with ladder mismatch
-- Seen: in the fixed-seed mismatch run of `make crossings` the trimmed bias ends 5.06% and 5.87% off
-  in 2 of 4 samples at tt, 1.98 V. At ff all 8 figures are met (worst 4.97%).
-- Cause: one ladder step moves the current by 4 to 5%, so the search can leave up to about half a
-  step, and the supply adds about 1.8%. The segments' mismatch is not in the locked row, which runs
-  without it.
-- Open: listed in signoff/pending as trim_mismatch. A finer step needs a fifth trim bit or a
-  smaller untrimmed spread.
+## Trim missed 5% with ladder mismatch
+- Seen: in the fixed-seed mismatch run of `make crossings` the trimmed bias ended 5.06% and 5.87% off
+  in 2 of 4 samples at tt, 1.98 V. At ff all 8 figures were met (worst 4.97%).
+- Cause: the trim and start-up benches simulated the wide and the narrow mode on two bias blocks,
+  each with its own mismatch, and the search had to find one code for both. In sample 2 the wide
+  block read +3.1% and +4.2% at code 1000 and 1.8 V and the narrow one -0.6%. The IP has one
+  bias block for both modes.
+- Fix: benches/bias_runs.tcl runs one block wide and then narrow in the same ngspice run, so that
+  a sample's mismatch holds in both modes. The nominal figures are unchanged (tt 1.284% and
+  2.447%, ff 3.228% and 0.388%). The crossings' trim runs of 4 samples then read at most 4.10% at
+  tt (1.62 V) and 3.85% at ff (1.98 V), from runs of a copy with `signoff sim
+  benches/crossings.toml trim --samples 4`.
 
 ## Planted model fault too weak with a transmission gate
 - Seen: with a plain transmission gate (tgate) in place of the bootstrapped input switch, the tone
