@@ -40,7 +40,15 @@ proc tone::bin {samples k} {
     if {$k <= 0 || 2 * $k >= $n} {
         error "tone: bin $k does not fit a record of $n samples"
     }
-    lassign [lindex [math::fourier::dft $samples] $k] re im
+    set re 0.0
+    set im 0.0
+    set step [expr {2.0 * acos(-1) * $k / $n}]
+    set i 0
+    foreach x $samples {
+        set re [expr {$re + $x * cos($step * $i)}]
+        set im [expr {$im - $x * sin($step * $i)}]
+        incr i
+    }
     return [list [expr {2.0 * hypot($re, $im) / $n}] [expr {atan2($im, $re)}]]
 }
 

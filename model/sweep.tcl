@@ -8,7 +8,8 @@ if {[llength $argv] != 2 || [lindex $argv 0] ni {0 1}} {
 }
 lassign $argv narrow path
 set fs [expr {4e6 / (1 + 3 * $narrow)}]
-set record 4096
+# fc/20 is fs/400, so a record of 4000 clock periods puts the lowest tone on bin 10 exactly.
+set record 4000
 set points 40
 
 # Each tone is moved to the nearest whole-period bin of the record, the top one below fs/2.

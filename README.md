@@ -16,12 +16,14 @@ signal is referred to the 0.6 V ground VCM, which comes from outside.
 
  CLK --------------> clkgen --> p1, p2, early p1e, p2e and complements --> every switch
  NARROW, TRIM[3:0] -> bias ----> ib1 (integrator 1), ib2 (integrator 2): 10 uA wide, 2.5 uA narrow
+       ^
+ SCK, SDI, CSB, RSTB -> dulbq_ctrl (optional 5-bit register, rtl/dulbq_ctrl.sv)
 ```
 
 ## Results
 
-From `signoff run signoff/dulbq.toml` and `signoff run signoff/core.toml` (each run's
-spec/table.md and spec/values.csv). The bias and both op-amps are drawn in Magic and simulated
+From `signoff run signoff/dulbq.toml` and `signoff run signoff/core.toml` in the `make test` of
+2026-12-25 (reports of 18:49 and 18:30 UTC, each run's spec/table.md and spec/values.csv). The bias and both op-amps are drawn in Magic and simulated
 from their extracted netlists in every row; the switches, clock generator and capacitor arrays
 are schematics with junction areas and estimated wire loads. "Extracted core" marks rows whose
 bench holds only the bias and op-amps, "extracted core in the filter" rows that also hold the
@@ -31,14 +33,14 @@ high) and ff (1.98 V, 85 C, res and cap low), both modes and the listed temperat
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Gain at fs/20, 0.5 Vpp | -3.4 to -2.6 dB | -3.035 dB | ff, wide | extracted core in the filter |
-| Gain at fc/4 (passband, tt) | -0.3 to 0.3 dB | -0.018 dB | tt, narrow | extracted core in the filter |
+| Gain at fc/4 (passband, tt) | -0.3 to 0.3 dB | -0.019 dB | tt, both modes | extracted core in the filter |
 | Gain at 4 fc (stopband) | at most -20 dB | -23.08 dB | ss, narrow | extracted core in the filter |
 | Op-amp DC gain | at least 66 dB | 72.3 dB | ss, wide, 85 C | extracted core |
 | Phase margin, worse of both phases | at least 55 deg | 62.8 deg | ff, narrow, -40 C | extracted core |
 | Phase margin of the drawn core (core_pm) | at least 55 deg | 62.8 deg | ff, narrow, -40 C | extracted core |
-| Integrator settling to 0.1% of 0.4 V, rising | at most 110 ns | 70.7 ns | ss, -40 C | extracted core in the filter |
-| Settling, falling step (own row) | at most 110 ns | 53.3 ns | ss, 85 C | extracted core in the filter |
-| Settling, narrow mode at 1 MHz, both steps (own row) | at most 440 ns | 237.0 ns | ss, rising, -40 C | extracted core in the filter |
+| Integrator settling to 0.1% of 0.4 V, rising | at most 110 ns | 88.2 ns | ss, -40 C | extracted core in the filter |
+| Settling, falling step (own row) | at most 110 ns | 59.2 ns | ss, -40 C | extracted core in the filter |
+| Settling, narrow mode at 1 MHz, both steps (own row) | at most 440 ns | 337.3 ns | ss, rising, -40 C | extracted core in the filter |
 | Bias error after trim | at most 5% | 3.2% | ff, 1.62 V | extracted core |
 | Bias spread before trim (reported) | none | -14.1% to +21.9% | ss, ff | extracted core |
 | Bias drift, -40 to 85 C (reported) | none | -17.4% | ss, 1.62 V | extracted core |
@@ -46,17 +48,20 @@ high) and ff (1.98 V, 85 C, res and cap low), both modes and the listed temperat
 | Power, wide | at most 2.5 mW | 0.564 mW | tt | extracted core in the filter |
 | Power, narrow | at most 0.7 mW | 0.153 mW | tt | extracted core in the filter |
 | Start-up after a 10 us ramp | at most 10 us | 0.41 us | ss, narrow | extracted core |
-| Switch stress, any two terminals (own row) | at most 1.98 V | 2.23 V, unmet | ff, narrow | extracted core in the filter |
-| Switch junction forward bias (own row) | at most 0.2 V | 0.29 V, unmet | ff, narrow | extracted core in the filter |
+| Switch stress, any two terminals (own row) | at most 1.98 V | 2.157 V, unmet | ff, narrow | extracted core in the filter |
+| Switch junction forward bias (own row) | at most 0.2 V | 0.195 V | tt, wide | extracted core in the filter |
+| Model against transistors, gain at fc | at most 0.25 dB | 0.0025 dB | tt and ff, wide | model against the extracted core in the filter |
+| SNDR at 0.5 Vpp, DC to fc (stretch) | at least 60 dB | 55.7 dB, unmet | ff, wide | model (estimate) |
+| Control logic bench | 0 failures | 0 | | logic, Icarus |
+| Control logic flow | 0 violations, slack at least 0 | 0, 0.249 ns | fast corner, hold | logic, OpenROAD |
 | DRC, LVS of bias and op-amp | 0 errors, match | 0 errors, match | | drawn core |
-| Model against transistors | at most 0.25 dB | not built | | |
-| SNDR at 0.5 Vpp (stretch) | at least 60 dB | not built | | |
-| Control logic bench and flow | 0 failures, 0 violations, slack at least 0 | not built | | |
 
-The two switch rows miss because the summing nodes dip below VSS at the start of phase 1 (design
-notes). Rows not met yet, and parts not built yet, are listed in signoff/pending, which the tests
-print. The crossings outside CI are in doc/crossings.md, and the drawn core is pictured in
-doc/core_layout.png.
+The switch stress row misses because the summing node still dips below VSS at the start of phase
+1 and the bootstrapped switches' internal nodes sit 11 to 16 mV above VDD at ff (design notes,
+three recorded attempts). The SNDR is a stretch row that gates nothing. The op-amps' flicker noise
+sets it, and the figure is an estimate from .noise. Rows not met are listed in signoff/pending,
+which the tests print. doc/datasheet.md gives every row over the corners, the pins, the control
+register and the model's figures. The crossings outside CI are in doc/crossings.md.
 
 ## Use
 
@@ -64,6 +69,10 @@ doc/core_layout.png.
 make sim CORNER=ss MODE=fast    # whole filter on the corner tone: gain_fc_db and p_mw
 make trim CORNER=ff             # trim search at 27 C and 1.8 V, judged at both supply ends
 make switches                   # switch on-resistance at ss, 1.62 V, -40 and 85 C into doc/switches.md
+make model CORNER=ss MODE=fast  # model against the transistors: block runs, tone run, model gain and SNDR
+make logic                      # control register and model in Icarus, failures = N
+make flow                       # control register through the stock OpenROAD flow, violations and worst slack
+make datasheet                  # doc/datasheet.md and its plots from the last make test
 make test                       # tcltests, signoff run on every configuration, signoff/pending
 ```
 
@@ -75,10 +84,11 @@ make crossings                  # each block's shortest bench at the crossings, 
 
 CORNER is tt, ss or ff and MODE is fast (wide, 4 MHz) or slow (narrow, 1 MHz). Every target
 prints whether its figures come from the schematic, the extracted core or the model. Once `make
-layout` has run, every bench simulates the extracted bias and op-amp. `make model` and `make
-datasheet` are not built yet and stop with a message. `make caps` types out the capacitor arrays
-again from cells/caps.tcl, and `klayout -zz -r doc/plots/core_layout.py` draws
-doc/core_layout.png from the built GDS.
+layout` has run, every bench simulates the extracted bias and op-amp, and `make model` draws
+the core first. `make datasheet` needs the runs of a whole `make test` in build/signoff, and
+rewrites doc/datasheet.md, doc/tone_tt_wide.png, doc/core_layout.png and doc/response.png, which
+are committed as generated files. `make caps` types out the capacitor arrays again from
+cells/caps.tcl.
 
 The test command is `make test`, which is what .ci/run calls after it installs its packages. It
 draws the core, runs the tcltests, runs `signoff run` on signoff/dulbq.toml and
@@ -93,7 +103,10 @@ signoff/core.toml side by side, and prints signoff/pending.
 | sky130A PDK under $PDK_ROOT | nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po and their corners, Magic's device generators |
 | Magic 8.3 | draws the core from layout/core.tcl; signoff extracts it |
 | KLayout | DRC inside signoff, and the picture of the core |
-| tclsh 8.6 with tcllib | measurements, the trim search, tcltest |
+| Icarus Verilog 13 | the model and the control register's testbench |
+| OpenROAD flow scripts, Yosys, OpenROAD | the control register on sky130hd, from $FLOW_HOME |
+| tclsh 8.6 with tcllib | measurements, the trim search, tcltest, the datasheet |
+| gnuplot | the datasheet's plots |
 | GNU make | the targets above |
 
 ## Pins
@@ -108,14 +121,21 @@ signoff/core.toml side by side, and prints signoff/pending.
 | NARROW | input | 1 selects the narrow channel |
 | TRIM[3:0] | input | bias trim code, 1000 at reset |
 
+With the control register (rtl/dulbq_ctrl.sv), NARROW and TRIM[3:0] come from its outputs and
+the register adds SCK, SDI, CSB and RSTB. A 5-bit frame {NARROW, TRIM[3:0]}, MSB first, loads on
+the rising edge of CSB. The datasheet gives the port's timing and the order of a mode change.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | one block a file: bias, opamp, tgate, bootsw, nsw, clkgen, the generated capacitor arrays and the top dulbq.spice |
-| benches | sign-off decks and the trim and start-up command benches |
+| model | the real-number model, its Icarus testbenches and the response sweep |
+| rtl | the control register and the top view that drives the model from it |
+| flow | the control register's OpenROAD flow configuration, constraints and timing script |
+| benches | sign-off decks and the command benches (trim, start-up, model, logic, flow) |
 | meas | measurements and the trim search in Tcl |
 | layout | the Magic Tcl that draws the bias and the op-amp |
 | tests | tcltests, their cases and the planted faults |
 | signoff | the configuration, the locked limits and the pending list |
-| doc | design notes, the review table, the crossings and recorded sweeps |
+| doc | the datasheet, design notes, the review table, the crossings and recorded sweeps |

@@ -169,7 +169,8 @@ for a tone of BIN periods over RECORD clock periods, and model/sndr_tb.sv, which
 a DFT at the tone's bin, and SNDR is the tone's bin against every other bin from 1 to fc. The
 bench runs sndr_tb once more with noise off, for the distortion alone (sdr_db).
 `tclsh model/sweep.tcl NARROW OUTFILE` writes the model's gain from fc/20 to 10 fc (40 tones,
-each moved to a whole-period bin of a 4096-period record, the top one just below fs/2).
+each moved to a whole-period bin of a 4000-period record, on which fc/20 falls exactly, the top one just
+below fs/2).
 
 The model bench, benches/model.tcl, runs once per corner and mode. It counts the units in the
 netlist, simulates one unit, runs the bias and two op-amps (open loop for A0, GBW and .noise,
