@@ -136,6 +136,16 @@ Each entry is a failure seen in a simulation, with its cause and the fix that wa
   whose resistance climbs steeply as the tone nears VDD less a threshold. The same run gave -3.598 dB, 0.57 dB
   from the model.
 
+## SNDR set by op-amp flicker
+- Seen: once the model took the op-amp's flicker from .noise, its SNDR at 0.5 Vpp near fc/5 fell
+  to 55.7 to 58.1 dB over the corners (make test of 2026-12-25), under the stretch row's 60 dB.
+  With noise off the same run reads 88 to 98 dB, so distortion plays no part.
+- Cause: the input-referred density is about 600 nV/rtHz at 1 kHz against a white floor of 23 to
+  44 nV/rtHz, and a slow input error reaches VOUT 3.25 times from op-amp 1 and 1.25 times from
+  op-amp 2. The PMOS pair is about 8 um2, sized for offset.
+- Open: the row is a stretch row and gates nothing. A pair of several times the area, or
+  chopping the op-amps, would be needed. Neither was tried.
+
 ## Open items seen in block runs
 - The nulling gate's 1.45 V budget holds at the reset code on the locked corners (1.435 V at ss,
   -40 C, 1.62 V). At ss fets with res low it reads 1.466 V, and with the trim at code 0000 up to
