@@ -35,10 +35,13 @@ proc bias::trim_pins {code supply {ramp ""}} {
     return $lines
 }
 
-proc bias::fixture {code supply} {
-    return [trim_pins $code $supply][string map [list @S $supply] {
-Vnarrow narrow_src 0 0
-Rnarrow narrow_src narrow 1k
+# The bias with an op-amp on each output, NARROW and the trim pins through 1 kohm. With a ramp the
+# pins rise with the supply.
+proc bias::fixture {code supply {narrow 0} {ramp ""}} {
+    set level [expr {$narrow * $supply}]
+    set value [expr {$ramp eq "" ? $level : "pwl(0 0 $ramp $level)"}]
+    set deck "Vnarrow narrow_src 0 $value\nRnarrow narrow_src narrow 1k\n[trim_pins $code $supply $ramp]"
+    append deck {
 Xbias vdd 0 narrow t3 t2 t1 t0 s1 s2 bias
 Vout1 a1 s1 0
 Vout2 a2 s2 0
@@ -46,7 +49,8 @@ Xamp1 vdd 0 0 0 o1 a1 opamp
 Xamp2 vdd 0 0 0 o2 a2 opamp
 Co1 o1 0 1p
 Co2 o2 0 1p
-}]
+}
+    return $deck
 }
 
 proc bias::run {name deck} {

@@ -74,6 +74,24 @@ module logic_tb;
         #(idle - CSB_SETTLE);
     endtask
 
+    // RSTB pulses between the bits of one frame, and nothing of that frame may load.
+    task automatic reset_in_frame(input string name, input logic [15:0] leading, input int leading_length,
+                                  input logic [15:0] trailing, input int trailing_length);
+        csb = 1'b0;
+        #(CSB_LEAD);
+        clock_bits(leading, leading_length);
+        #(SCK_HALF) rstb = 1'b0;
+        #1;
+        check_state({name, ", asserted"}, RESET_STATE);
+        #(SCK_HALF - 1.0) rstb = 1'b1;
+        #(SCK_HALF);
+        clock_bits(trailing, trailing_length);
+        #(CSB_LAG) csb = 1'b1;
+        #(CSB_SETTLE);
+        check_state({name, ", rest of the frame"}, RESET_STATE);
+        #(CSB_IDLE);
+    endtask
+
     // BIAS IN THE MODEL
     // The expected figures are the bias targets and the trim ladder's reach, not the model's own
     // parameters: 10 uA wide and 2.5 uA narrow at code 1000, one code step 4 to 5% of the
@@ -203,33 +221,9 @@ module logic_tb;
         frame("2 bits after SCK with CSB high", 16'b00, 2, 5'b1_0110);
 
         // RESET IN A FRAME
-        csb = 1'b0;
-        #(CSB_LEAD);
-        clock_bits(16'b0_1, 2);
-        #(SCK_HALF) rstb = 1'b0;
-        #1;
-        check_state("reset in a frame, asserted", RESET_STATE);
-        #(SCK_HALF) rstb = 1'b1;
-        #(SCK_HALF);
-        clock_bits(16'b110, 3);
-        #(CSB_LAG) csb = 1'b1;
-        #(CSB_SETTLE);
-        check_state("reset in a frame, rest of the frame", RESET_STATE);
-        #(CSB_IDLE);
+        reset_in_frame("reset in a frame", 16'b0_1, 2, 16'b110, 3);
         frame("frame of 5 after reset in a frame", 16'b0_0110, 5, 5'b0_0110);
-
-        // RESET IN A FRAME, FIVE BITS AFTER IT
-        csb = 1'b0;
-        #(CSB_LEAD);
-        clock_bits(16'b101, 3);
-        #(SCK_HALF) rstb = 1'b0;
-        #(SCK_HALF) rstb = 1'b1;
-        #(SCK_HALF);
-        clock_bits(16'b1_0111, 5);
-        #(CSB_LAG) csb = 1'b1;
-        #(CSB_SETTLE);
-        check_state("reset in a frame, five bits after it", RESET_STATE);
-        #(CSB_IDLE);
+        reset_in_frame("reset in a frame, five bits after it", 16'b101, 3, 16'b1_0111, 5);
         frame("frame of 5 after reset and five bits", 16'b1_1010, 5, 5'b1_1010);
 
         // MODE AND TRIM IN THE MODEL

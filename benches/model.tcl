@@ -170,10 +170,10 @@ if {[catch {
     icarus::run tone_tb [concat $parameters NOISE 0 SETTLE 20 RECORD 20 BIN 1] [file join $dir window_model.txt]
     set record [wave::read [file join $dir window_model.txt]]
     set window_gain_db [model::gain_db [wave::column $record vin] [wave::column $record vout] 1]
-    icarus::run sndr_tb [concat $parameters NOISE 1] [file join $dir sndr_model.txt]
+    icarus::sndr [concat $parameters NOISE 1] [file join $dir sndr_model.txt]
     set record [wave::read [file join $dir sndr_model.txt]]
     set sndr_db [model::sndr_db [wave::column $record vout] 163 [expr {16384 / 20}]]
-    icarus::run sndr_tb [concat $parameters NOISE 0] [file join $dir sdr_model.txt]
+    icarus::sndr [concat $parameters NOISE 0] [file join $dir sdr_model.txt]
     set record [wave::read [file join $dir sdr_model.txt]]
     set sdr_db [model::sndr_db [wave::column $record vout] 163 [expr {16384 / 20}]]
 } message]} {fail $message}

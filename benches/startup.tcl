@@ -16,17 +16,7 @@ set code [bias::search_code]
 set deck "* bias start-up, code $code, $supply V, $env(SIGNOFF_TEMP) C, narrow $narrow\n[bias::header]\n"
 append deck ".include $env(SIGNOFF_NETLIST)\n.temp $env(SIGNOFF_TEMP)\n"
 append deck "Vdd vdd 0 pwl(0 0 $ramp $supply)\n"
-append deck "Vnarrow narrow_src 0 pwl(0 0 $ramp [expr {$narrow * $supply}])\nRnarrow narrow_src narrow 1k\n"
-append deck [bias::trim_pins $code $supply $ramp]
-append deck {
-Xbias vdd 0 narrow t3 t2 t1 t0 s1 s2 bias
-Vout1 a1 s1 0
-Vout2 a2 s2 0
-Xamp1 vdd 0 0 0 o1 a1 opamp
-Xamp2 vdd 0 0 0 o2 a2 opamp
-Co1 o1 0 1p
-Co2 o2 0 1p
-}
+append deck [bias::fixture $code $supply $narrow $ramp]
 
 # The kick device is judged by its source-gate voltage, read from nets because a drawn bias
 # has its devices renumbered.

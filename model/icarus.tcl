@@ -1,5 +1,6 @@
 namespace eval icarus {
     variable here [file dirname [file normalize [info script]]]
+    variable sndr {BIN 163 RECORD 16384 SETTLE 1024 NOISE 1}
 }
 
 # Compiles the testbench with its parameters (name value ...) and runs it, writing its record
@@ -7,7 +8,6 @@ namespace eval icarus {
 proc icarus::run {bench parameters path} {
     variable here
     set sources [list [file join $here tone_tb.sv] [file join $here dulbq_model.sv]]
-    if {$bench eq "sndr_tb"} {lappend sources [file join $here sndr_tb.sv]}
     set flags {}
     foreach {name value} $parameters {lappend flags -P$bench.$name=$value}
     set image [file rootname $path].vvp
@@ -25,4 +25,11 @@ proc icarus::run {bench parameters path} {
         error "icarus: $bench wrote no record $path: $message"
     }
     return $message
+}
+
+# The SNDR record: 2^14 clock periods of a 0.5 Vpp tone in bin 163 (fs/100.5, near fc/5), noise
+# on unless the parameters say otherwise.
+proc icarus::sndr {parameters path} {
+    variable sndr
+    return [run tone_tb [dict merge $sndr $parameters] $path]
 }

@@ -278,7 +278,7 @@ test model-icarus-3 {kT/C alone gives the SNDR that the charge noise predicts} -
     }
     set expected [expr {10 * log10(0.25 ** 2 / 2 / $power)}]
     set path [file join $::scratch sndr_model.txt]
-    icarus::run sndr_tb {NOISE_V_RTHZ 0 GBW_HZ 1e12 SLEW_V_PER_S 1e12} $path
+    icarus::sndr {NOISE_V_RTHZ 0 GBW_HZ 1e12 SLEW_V_PER_S 1e12} $path
     set sndr [model::sndr_db [wave::column [wave::read $path] vout] 163 819]
     list [expr {$expected > 66 && $expected < 72}] [expr {abs($sndr - $expected) < 0.4}]
 } -result {1 1}
@@ -314,7 +314,7 @@ test model-icarus-5 {op-amp flicker alone gives the SNDR that its 1/f density pr
     }
     set expected [expr {10 * log10(0.25 ** 2 / 2 / $power)}]
     set path [file join $::scratch sndr_model.txt]
-    icarus::run sndr_tb [list TEMP_C -273.15 NOISE_V_RTHZ 0 FLICKER_V2 $kf GBW_HZ 1e12 SLEW_V_PER_S 1e12] $path
+    icarus::sndr [list TEMP_C -273.15 NOISE_V_RTHZ 0 FLICKER_V2 $kf GBW_HZ 1e12 SLEW_V_PER_S 1e12] $path
     set sndr [model::sndr_db [wave::column [wave::read $path] vout] 163 819]
     list [expr {$expected > 57 && $expected < 63}] [expr {abs($sndr - $expected) < 1.0}]
 } -result {1 1}
@@ -323,7 +323,7 @@ test model-icarus-6 {a gain flat over the swing gives no distortion, one that fa
     set path [file join $::scratch sndr_model.txt]
     set sdr {}
     foreach low {74 40} {
-        icarus::run sndr_tb [list NOISE 0 A0_DB 74 A0_LOW_DB $low A0_HIGH_DB 74] $path
+        icarus::sndr [list NOISE 0 A0_DB 74 A0_LOW_DB $low A0_HIGH_DB 74] $path
         lappend sdr [model::sndr_db [wave::column [wave::read $path] vout] 163 819]
     }
     list [expr {[lindex $sdr 0] > 150}] [expr {[lindex $sdr 1] < 60}]

@@ -163,14 +163,14 @@ switching, so the noise figures are estimates.
 | REF_NARROW | 0 | mode in which GBW and slew were measured |
 | TEMP_C, NOISE, SEED | 27, 0, 1 | corner temperature, on for SNDR, 1 |
 
-The testbenches are model/tone_tb.sv, which records VIN and VOUT at the end of every phase 2
-for a tone of BIN periods over RECORD clock periods, and model/sndr_tb.sv, which runs it for
-2^14 clock periods of a 0.5 Vpp tone in bin 163 (fs/100.5, near fc/5) with noise on. The gain is
-a DFT at the tone's bin, and SNDR is the tone's bin against every other bin from 1 to fc. The
-bench runs sndr_tb once more with noise off, for the distortion alone (sdr_db).
+The testbench model/tone_tb.sv records VIN and VOUT at the end of every phase 2 for a tone of
+BIN periods over RECORD clock periods. For SNDR it runs 2^14 clock periods of a 0.5 Vpp tone in
+bin 163 (fs/100.5, near fc/5) with noise on (icarus::sndr in model/icarus.tcl). The gain is a
+DFT at the tone's bin, and SNDR is the tone's bin against every other bin from 1 to fc. The
+bench runs the SNDR record once more with noise off, for the distortion alone (sdr_db).
 `tclsh model/sweep.tcl NARROW OUTFILE` writes the model's gain from fc/20 to 10 fc (40 tones,
-each moved to a whole-period bin of a 4000-period record, on which fc/20 falls exactly, the top one just
-below fs/2).
+each moved to a whole-period bin of a 4000-period record, on which fc/20 falls exactly, the top
+one just below fs/2).
 
 The model bench, benches/model.tcl, runs once per corner and mode. It counts the units in the
 netlist, simulates one unit, runs the bias and two op-amps (open loop for A0, GBW and .noise,
