@@ -95,7 +95,10 @@ pending:
 	@cat signoff/pending
 
 # MODEL AGAINST THE TRANSISTORS
-model: check-corner check-mode layout
+# The core is drawn only if build/layout lacks it, because a fresh GDS no longer matches the one
+# that the last make test signed off, which make datasheet checks.
+model: check-corner check-mode
+	@test -s build/layout/bias.gds && test -s build/layout/opamp.gds || $(MAKE) layout
 	@echo "model bench, corner $(CORNER), mode $(MODE) (narrow=$(NARROW))"
 	@echo "  from block runs on the extracted core (bias, op-amp with integrator 1's load): a0_db, a0_low_db, a0_high_db, gbw_mhz, slew_v_us"
 	@echo "  from .noise of the same op-amp run (estimates): noise_nv_rthz, flicker_nv_rthz_1khz"
