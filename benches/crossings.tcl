@@ -509,7 +509,7 @@ proc crossings::document {records seconds} {
         switch on-resistance rather than rows of the specification." \
         "Not run: the response bench, the offset bench and the model. The response bench would add\
         two whole-filter transients a crossing to a run whose tone runs already take most of its time.\
-        The op-amp offset is CI's own mismatch row. The model is not built yet." \
+        The op-amp offset is CI's own mismatch row, and the model bench runs at every corner in CI." \
     ] {
         append text [wrap $item "- "]
     }

@@ -61,7 +61,9 @@ The switch stress row misses because the summing node still dips below VSS at th
 three recorded attempts). The SNDR is a stretch row that gates nothing. The op-amps' flicker noise
 sets it, and the figure is an estimate from .noise. Rows not met are listed in signoff/pending,
 which the tests print. doc/datasheet.md gives every row over the corners, the pins, the control
-register and the model's figures. The crossings outside CI are in doc/crossings.md.
+register and the model's figures. The crossings outside CI are in doc/crossings.md (make crossings
+of 2026-12-25), where switch_forward misses by 2 mV at tt with bond wires (listed in
+signoff/pending) and the trim holds 5% in every mismatch sample.
 
 ## Use
 

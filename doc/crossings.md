@@ -40,51 +40,23 @@ are read from the run's spec/values.csv, the limit and the standing from signoff
   than rows of the specification.
 - Not run: the response bench, the offset bench and the model. The response bench would add two
   whole-filter transients a crossing to a run whose tone runs already take most of its time. The
-  op-amp offset is CI's own mismatch row. The model is not built yet.
+  op-amp offset is CI's own mismatch row, and the model bench runs at every corner in CI.
 
 A figure's standing is signoff's verdict on its row in that run. Where one figure of a row is
 outside, it is the one that signoff names as the worst.
 
 ## Outcome
 
-The last run made 146 figures in 33 runs and took 64.4 minutes of wall time on 3 cores. The Circuit
+The last run made 146 figures in 33 runs and took 54.2 minutes of wall time on 3 cores. The Circuit
 column gives the drawn core (bias and op-amp) of each signoff run, here extracted core. Every other
 cell ran from its schematic, as did the switch deck.
 
 Figures that missed their limit, or stand in a row that did:
 
-- ss_hot_tone, switch_forward at ss_hot narrow=0: 0.2524 V against at most 0.2 (missed)
-- ss_hot_tone, switch_forward at ss_hot narrow=1: 0.2797 V against at most 0.2 (missed)
-- ff_low_vdd_tone, switch_forward at ff_low_vdd narrow=0: 0.2492 V against at most 0.2 (missed)
-- ff_low_vdd_tone, switch_forward at ff_low_vdd narrow=1: 0.274 V against at most 0.2 (missed)
-- ff_rc_high_tone, switch_stress at ff_rc_high narrow=0: 2.2441 V against at most 1.98 (missed)
-- ff_rc_high_tone, switch_stress at ff_rc_high narrow=1: 2.2646 V against at most 1.98 (missed)
-- ff_rc_high_tone, switch_forward at ff_rc_high narrow=0: 0.2914 V against at most 0.2 (missed)
-- ff_rc_high_tone, switch_forward at ff_rc_high narrow=1: 0.3104 V against at most 0.2 (missed)
-- ss_rc_low_tone, switch_forward at ss_rc_low narrow=0: 0.2353 V against at most 0.2 (missed)
-- ss_rc_low_tone, switch_forward at ss_rc_low narrow=1: 0.2602 V against at most 0.2 (missed)
-- tt_bond, switch_stress at tt bond=1.0 narrow=0: 2.0291 V against at most 1.98 (missed)
-- tt_bond, switch_stress at tt bond=1.0 narrow=1: 2.0507 V against at most 1.98 (missed)
-- tt_bond, switch_forward at tt bond=1.0 narrow=0: 0.2643 V against at most 0.2 (missed)
-- tt_bond, switch_forward at tt bond=1.0 narrow=1: 0.2859 V against at most 0.2 (missed)
-- ss_bond, switch_forward at ss bond=1.0 narrow=0: 0.2543 V against at most 0.2 (missed)
-- ss_bond, switch_forward at ss bond=1.0 narrow=1: 0.2765 V against at most 0.2 (missed)
-- tt_trim_mismatch, trim_mismatch at tt temp=27 vdd=1.62 sample 1: 2.951 % against at most 5 (row
-  missed, 2 of 8 outside)
-- tt_trim_mismatch, trim_mismatch at tt temp=27 vdd=1.62 sample 2: 2.39 % against at most 5 (row
-  missed, 2 of 8 outside)
-- tt_trim_mismatch, trim_mismatch at tt temp=27 vdd=1.62 sample 3: 2.625 % against at most 5 (row
-  missed, 2 of 8 outside)
-- tt_trim_mismatch, trim_mismatch at tt temp=27 vdd=1.62 sample 4: 3.735 % against at most 5 (row
-  missed, 2 of 8 outside)
-- tt_trim_mismatch, trim_mismatch at tt temp=27 vdd=1.98 sample 1: 5.055 % against at most 5 (row
-  missed, 2 of 8 outside)
-- tt_trim_mismatch, trim_mismatch at tt temp=27 vdd=1.98 sample 2: 5.867 % against at most 5
-  (missed)
-- tt_trim_mismatch, trim_mismatch at tt temp=27 vdd=1.98 sample 3: 1.687 % against at most 5 (row
-  missed, 2 of 8 outside)
-- tt_trim_mismatch, trim_mismatch at tt temp=27 vdd=1.98 sample 4: 2.852 % against at most 5 (row
-  missed, 2 of 8 outside)
+- ff_rc_high_tone, switch_stress at ff_rc_high narrow=0: 2.1598 V against at most 1.98 (missed)
+- ff_rc_high_tone, switch_stress at ff_rc_high narrow=1: 2.1689 V against at most 1.98 (missed)
+- tt_bond, switch_forward at tt bond=1.0 narrow=0: 0.2021 V against at most 0.2 (missed)
+- tt_bond, switch_forward at tt bond=1.0 narrow=1: 0.2017 V against at most 0.2 (missed)
 
 Every run ran.
 
@@ -92,21 +64,21 @@ Every run ran.
 
 | Crossing | Bench | Row | Where | Mode | Figure | Limit | Standing | Circuit | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| ss, res and cap high, 1.62 V, 85 C | tone | gain_fc | ss_hot narrow=0 | wide | -3.0357 dB | at least -3.4, at most -2.6 | met | extracted core | ss_hot_tone |
-| ss, res and cap high, 1.62 V, 85 C | tone | gain_fc | ss_hot narrow=1 | narrow | -3.0351 dB | at least -3.4, at most -2.6 | met | extracted core | ss_hot_tone |
-| ss, res and cap high, 1.62 V, 85 C | tone | power_wide | ss_hot narrow=0 | wide | 0.493363224 mW | at most 2.5 | met | extracted core | ss_hot_tone |
-| ss, res and cap high, 1.62 V, 85 C | tone | power_narrow | ss_hot narrow=1 | narrow | 0.1336575006 mW | at most 0.7 | met | extracted core | ss_hot_tone |
-| ss, res and cap high, 1.62 V, 85 C | tone | switch_stress | ss_hot narrow=0 | wide | 1.8578 V | at most 1.98 | met | extracted core | ss_hot_tone |
-| ss, res and cap high, 1.62 V, 85 C | tone | switch_stress | ss_hot narrow=1 | narrow | 1.8859 V | at most 1.98 | met | extracted core | ss_hot_tone |
-| ss, res and cap high, 1.62 V, 85 C | tone | switch_forward | ss_hot narrow=0 | wide | 0.2524 V | at most 0.2 | missed | extracted core | ss_hot_tone |
-| ss, res and cap high, 1.62 V, 85 C | tone | switch_forward | ss_hot narrow=1 | narrow | 0.2797 V | at most 0.2 | missed | extracted core | ss_hot_tone |
-| ss, res and cap high, 1.62 V, 85 C | settle | settle | ss_hot temp=85.0 | wide | 64.82 ns | at most 110 | met | extracted core | ss_hot_settle |
-| ss, res and cap high, 1.62 V, 85 C | settle | settle_falling | ss_hot direction=-1 temp=85.0 | wide | 53.27 ns | at most 110 | met | extracted core | ss_hot_settle |
-| ss, res and cap high, 1.62 V, 85 C | settle | settle_narrow | ss_hot direction=1 narrow=1 temp=85.0 | narrow | 208.16 ns | at most 440 | met | extracted core | ss_hot_settle |
-| ss, res and cap high, 1.62 V, 85 C | settle | settle_narrow | ss_hot direction=-1 narrow=1 temp=85.0 | narrow | 140.4 ns | at most 440 | met | extracted core | ss_hot_settle |
+| ss, res and cap high, 1.62 V, 85 C | tone | gain_fc | ss_hot narrow=0 | wide | -3.0359 dB | at least -3.4, at most -2.6 | met | extracted core | ss_hot_tone |
+| ss, res and cap high, 1.62 V, 85 C | tone | gain_fc | ss_hot narrow=1 | narrow | -3.035 dB | at least -3.4, at most -2.6 | met | extracted core | ss_hot_tone |
+| ss, res and cap high, 1.62 V, 85 C | tone | power_wide | ss_hot narrow=0 | wide | 0.493358526 mW | at most 2.5 | met | extracted core | ss_hot_tone |
+| ss, res and cap high, 1.62 V, 85 C | tone | power_narrow | ss_hot narrow=1 | narrow | 0.1336565286 mW | at most 0.7 | met | extracted core | ss_hot_tone |
+| ss, res and cap high, 1.62 V, 85 C | tone | switch_stress | ss_hot narrow=0 | wide | 1.776 V | at most 1.98 | met | extracted core | ss_hot_tone |
+| ss, res and cap high, 1.62 V, 85 C | tone | switch_stress | ss_hot narrow=1 | narrow | 1.7897 V | at most 1.98 | met | extracted core | ss_hot_tone |
+| ss, res and cap high, 1.62 V, 85 C | tone | switch_forward | ss_hot narrow=0 | wide | 0.1931 V | at most 0.2 | met | extracted core | ss_hot_tone |
+| ss, res and cap high, 1.62 V, 85 C | tone | switch_forward | ss_hot narrow=1 | narrow | 0.1928 V | at most 0.2 | met | extracted core | ss_hot_tone |
+| ss, res and cap high, 1.62 V, 85 C | settle | settle | ss_hot temp=85.0 | wide | 69.17 ns | at most 110 | met | extracted core | ss_hot_settle |
+| ss, res and cap high, 1.62 V, 85 C | settle | settle_falling | ss_hot direction=-1 temp=85.0 | wide | 45.75 ns | at most 110 | met | extracted core | ss_hot_settle |
+| ss, res and cap high, 1.62 V, 85 C | settle | settle_narrow | ss_hot direction=1 narrow=1 temp=85.0 | narrow | 284.06 ns | at most 440 | met | extracted core | ss_hot_settle |
+| ss, res and cap high, 1.62 V, 85 C | settle | settle_narrow | ss_hot direction=-1 narrow=1 temp=85.0 | narrow | 186.77 ns | at most 440 | met | extracted core | ss_hot_settle |
 | ss, res and cap high, 1.62 V, 85 C | opamp_ac | opamp_dc_gain | ss_hot narrow=0 temp=85.0 | wide | 72.325 dB | at least 66 | met | extracted core | ss_hot_opamp_ac |
 | ss, res and cap high, 1.62 V, 85 C | opamp_ac | opamp_dc_gain | ss_hot narrow=1 temp=85.0 | narrow | 72.459 dB | at least 66 | met | extracted core | ss_hot_opamp_ac |
-| ss, res and cap high, 1.62 V, 85 C | opamp_ac | opamp_pm | ss_hot narrow=0 temp=85.0 | wide | 76.216 deg | at least 55 | met | extracted core | ss_hot_opamp_ac |
+| ss, res and cap high, 1.62 V, 85 C | opamp_ac | opamp_pm | ss_hot narrow=0 temp=85.0 | wide | 75.742 deg | at least 55 | met | extracted core | ss_hot_opamp_ac |
 | ss, res and cap high, 1.62 V, 85 C | opamp_ac | opamp_pm | ss_hot narrow=1 temp=85.0 | narrow | 71.645 deg | at least 55 | met | extracted core | ss_hot_opamp_ac |
 | ss, res and cap high, 1.62 V, 85 C | trim | bias_trim | ss_hot temp=27 vdd=1.62 | both | 1.518 % | at most 5 | met | extracted core | ss_hot_trim |
 | ss, res and cap high, 1.62 V, 85 C | trim | bias_spread | ss_hot temp=27 vdd=1.62 | both | -14.128 % | no limit | reported | extracted core | ss_hot_trim |
@@ -114,17 +86,17 @@ Every run ran.
 | ss, res and cap high, 1.62 V, 85 C | startup | startup | ss_hot narrow=0 | wide | 0.0 us | at most 10 | met | extracted core | ss_hot_startup |
 | ss, res and cap high, 1.62 V, 85 C | startup | startup | ss_hot narrow=1 | narrow | 0.0 us | at most 10 | met | extracted core | ss_hot_startup |
 | ff, res and cap low, 1.62 V, 85 C | tone | gain_fc | ff_low_vdd narrow=0 | wide | -3.0359 dB | at least -3.4, at most -2.6 | met | extracted core | ff_low_vdd_tone |
-| ff, res and cap low, 1.62 V, 85 C | tone | gain_fc | ff_low_vdd narrow=1 | narrow | -3.0346 dB | at least -3.4, at most -2.6 | met | extracted core | ff_low_vdd_tone |
-| ff, res and cap low, 1.62 V, 85 C | tone | power_wide | ff_low_vdd narrow=0 | wide | 0.673225992 mW | at most 2.5 | met | extracted core | ff_low_vdd_tone |
-| ff, res and cap low, 1.62 V, 85 C | tone | power_narrow | ff_low_vdd narrow=1 | narrow | 0.183128526 mW | at most 0.7 | met | extracted core | ff_low_vdd_tone |
-| ff, res and cap low, 1.62 V, 85 C | tone | switch_stress | ff_low_vdd narrow=0 | wide | 1.8342 V | at most 1.98 | met | extracted core | ff_low_vdd_tone |
-| ff, res and cap low, 1.62 V, 85 C | tone | switch_stress | ff_low_vdd narrow=1 | narrow | 1.8621 V | at most 1.98 | met | extracted core | ff_low_vdd_tone |
-| ff, res and cap low, 1.62 V, 85 C | tone | switch_forward | ff_low_vdd narrow=0 | wide | 0.2492 V | at most 0.2 | missed | extracted core | ff_low_vdd_tone |
-| ff, res and cap low, 1.62 V, 85 C | tone | switch_forward | ff_low_vdd narrow=1 | narrow | 0.274 V | at most 0.2 | missed | extracted core | ff_low_vdd_tone |
-| ff, res and cap low, 1.62 V, 85 C | settle | settle | ff_low_vdd temp=85.0 | wide | 40.1 ns | at most 110 | met | extracted core | ff_low_vdd_settle |
-| ff, res and cap low, 1.62 V, 85 C | settle | settle_falling | ff_low_vdd direction=-1 temp=85.0 | wide | 30.74 ns | at most 110 | met | extracted core | ff_low_vdd_settle |
-| ff, res and cap low, 1.62 V, 85 C | settle | settle_narrow | ff_low_vdd direction=1 narrow=1 temp=85.0 | narrow | 122.53 ns | at most 440 | met | extracted core | ff_low_vdd_settle |
-| ff, res and cap low, 1.62 V, 85 C | settle | settle_narrow | ff_low_vdd direction=-1 narrow=1 temp=85.0 | narrow | 108.12 ns | at most 440 | met | extracted core | ff_low_vdd_settle |
+| ff, res and cap low, 1.62 V, 85 C | tone | gain_fc | ff_low_vdd narrow=1 | narrow | -3.0345 dB | at least -3.4, at most -2.6 | met | extracted core | ff_low_vdd_tone |
+| ff, res and cap low, 1.62 V, 85 C | tone | power_wide | ff_low_vdd narrow=0 | wide | 0.673221618 mW | at most 2.5 | met | extracted core | ff_low_vdd_tone |
+| ff, res and cap low, 1.62 V, 85 C | tone | power_narrow | ff_low_vdd narrow=1 | narrow | 0.183127392 mW | at most 0.7 | met | extracted core | ff_low_vdd_tone |
+| ff, res and cap low, 1.62 V, 85 C | tone | switch_stress | ff_low_vdd narrow=0 | wide | 1.7734 V | at most 1.98 | met | extracted core | ff_low_vdd_tone |
+| ff, res and cap low, 1.62 V, 85 C | tone | switch_stress | ff_low_vdd narrow=1 | narrow | 1.7866 V | at most 1.98 | met | extracted core | ff_low_vdd_tone |
+| ff, res and cap low, 1.62 V, 85 C | tone | switch_forward | ff_low_vdd narrow=0 | wide | 0.1906 V | at most 0.2 | met | extracted core | ff_low_vdd_tone |
+| ff, res and cap low, 1.62 V, 85 C | tone | switch_forward | ff_low_vdd narrow=1 | narrow | 0.1902 V | at most 0.2 | met | extracted core | ff_low_vdd_tone |
+| ff, res and cap low, 1.62 V, 85 C | settle | settle | ff_low_vdd temp=85.0 | wide | 41.36 ns | at most 110 | met | extracted core | ff_low_vdd_settle |
+| ff, res and cap low, 1.62 V, 85 C | settle | settle_falling | ff_low_vdd direction=-1 temp=85.0 | wide | 37.4 ns | at most 110 | met | extracted core | ff_low_vdd_settle |
+| ff, res and cap low, 1.62 V, 85 C | settle | settle_narrow | ff_low_vdd direction=1 narrow=1 temp=85.0 | narrow | 170.9 ns | at most 440 | met | extracted core | ff_low_vdd_settle |
+| ff, res and cap low, 1.62 V, 85 C | settle | settle_narrow | ff_low_vdd direction=-1 narrow=1 temp=85.0 | narrow | 114.69 ns | at most 440 | met | extracted core | ff_low_vdd_settle |
 | ff, res and cap low, 1.62 V, 85 C | opamp_ac | opamp_dc_gain | ff_low_vdd narrow=0 temp=85.0 | wide | 72.314 dB | at least 66 | met | extracted core | ff_low_vdd_opamp_ac |
 | ff, res and cap low, 1.62 V, 85 C | opamp_ac | opamp_dc_gain | ff_low_vdd narrow=1 temp=85.0 | narrow | 73.365 dB | at least 66 | met | extracted core | ff_low_vdd_opamp_ac |
 | ff, res and cap low, 1.62 V, 85 C | opamp_ac | opamp_pm | ff_low_vdd narrow=0 temp=85.0 | wide | 70.156 deg | at least 55 | met | extracted core | ff_low_vdd_opamp_ac |
@@ -140,38 +112,38 @@ Every run ran.
 | Crossing | Bench | Row | Where | Mode | Figure | Limit | Standing | Circuit | Run |
 |---|---|---|---|---|---|---|---|---|---|
 | ff fets, res and cap high, 1.98 V, 85 C | tone | gain_fc | ff_rc_high narrow=0 | wide | -3.034 dB | at least -3.4, at most -2.6 | met | extracted core | ff_rc_high_tone |
-| ff fets, res and cap high, 1.98 V, 85 C | tone | gain_fc | ff_rc_high narrow=1 | narrow | -3.0339 dB | at least -3.4, at most -2.6 | met | extracted core | ff_rc_high_tone |
-| ff fets, res and cap high, 1.98 V, 85 C | tone | power_wide | ff_rc_high narrow=0 | wide | 0.632563866 mW | at most 2.5 | met | extracted core | ff_rc_high_tone |
-| ff fets, res and cap high, 1.98 V, 85 C | tone | power_narrow | ff_rc_high narrow=1 | narrow | 0.172569771 mW | at most 0.7 | met | extracted core | ff_rc_high_tone |
-| ff fets, res and cap high, 1.98 V, 85 C | tone | switch_stress | ff_rc_high narrow=0 | wide | 2.2441 V | at most 1.98 | missed | extracted core | ff_rc_high_tone |
-| ff fets, res and cap high, 1.98 V, 85 C | tone | switch_stress | ff_rc_high narrow=1 | narrow | 2.2646 V | at most 1.98 | missed | extracted core | ff_rc_high_tone |
-| ff fets, res and cap high, 1.98 V, 85 C | tone | switch_forward | ff_rc_high narrow=0 | wide | 0.2914 V | at most 0.2 | missed | extracted core | ff_rc_high_tone |
-| ff fets, res and cap high, 1.98 V, 85 C | tone | switch_forward | ff_rc_high narrow=1 | narrow | 0.3104 V | at most 0.2 | missed | extracted core | ff_rc_high_tone |
-| ff fets, res and cap high, 1.98 V, 85 C | settle | settle | ff_rc_high temp=85.0 | wide | 60.47 ns | at most 110 | met | extracted core | ff_rc_high_settle |
-| ff fets, res and cap high, 1.98 V, 85 C | settle | settle_falling | ff_rc_high direction=-1 temp=85.0 | wide | 47.12 ns | at most 110 | met | extracted core | ff_rc_high_settle |
-| ff fets, res and cap high, 1.98 V, 85 C | settle | settle_narrow | ff_rc_high direction=1 narrow=1 temp=85.0 | narrow | 196.41 ns | at most 440 | met | extracted core | ff_rc_high_settle |
-| ff fets, res and cap high, 1.98 V, 85 C | settle | settle_narrow | ff_rc_high direction=-1 narrow=1 temp=85.0 | narrow | 130.89 ns | at most 440 | met | extracted core | ff_rc_high_settle |
+| ff fets, res and cap high, 1.98 V, 85 C | tone | gain_fc | ff_rc_high narrow=1 | narrow | -3.0337 dB | at least -3.4, at most -2.6 | met | extracted core | ff_rc_high_tone |
+| ff fets, res and cap high, 1.98 V, 85 C | tone | power_wide | ff_rc_high narrow=0 | wide | 0.632557134 mW | at most 2.5 | met | extracted core | ff_rc_high_tone |
+| ff fets, res and cap high, 1.98 V, 85 C | tone | power_narrow | ff_rc_high narrow=1 | narrow | 0.1725678108 mW | at most 0.7 | met | extracted core | ff_rc_high_tone |
+| ff fets, res and cap high, 1.98 V, 85 C | tone | switch_stress | ff_rc_high narrow=0 | wide | 2.1598 V | at most 1.98 | missed | extracted core | ff_rc_high_tone |
+| ff fets, res and cap high, 1.98 V, 85 C | tone | switch_stress | ff_rc_high narrow=1 | narrow | 2.1689 V | at most 1.98 | missed | extracted core | ff_rc_high_tone |
+| ff fets, res and cap high, 1.98 V, 85 C | tone | switch_forward | ff_rc_high narrow=0 | wide | 0.1958 V | at most 0.2 | met | extracted core | ff_rc_high_tone |
+| ff fets, res and cap high, 1.98 V, 85 C | tone | switch_forward | ff_rc_high narrow=1 | narrow | 0.1956 V | at most 0.2 | met | extracted core | ff_rc_high_tone |
+| ff fets, res and cap high, 1.98 V, 85 C | settle | settle | ff_rc_high temp=85.0 | wide | 63.74 ns | at most 110 | met | extracted core | ff_rc_high_settle |
+| ff fets, res and cap high, 1.98 V, 85 C | settle | settle_falling | ff_rc_high direction=-1 temp=85.0 | wide | 51.72 ns | at most 110 | met | extracted core | ff_rc_high_settle |
+| ff fets, res and cap high, 1.98 V, 85 C | settle | settle_narrow | ff_rc_high direction=1 narrow=1 temp=85.0 | narrow | 269.79 ns | at most 440 | met | extracted core | ff_rc_high_settle |
+| ff fets, res and cap high, 1.98 V, 85 C | settle | settle_narrow | ff_rc_high direction=-1 narrow=1 temp=85.0 | narrow | 176.42 ns | at most 440 | met | extracted core | ff_rc_high_settle |
 | ff fets, res and cap high, 1.98 V, 85 C | opamp_ac | opamp_dc_gain | ff_rc_high narrow=0 temp=85.0 | wide | 73.911 dB | at least 66 | met | extracted core | ff_rc_high_opamp_ac |
 | ff fets, res and cap high, 1.98 V, 85 C | opamp_ac | opamp_dc_gain | ff_rc_high narrow=1 temp=85.0 | narrow | 74.135 dB | at least 66 | met | extracted core | ff_rc_high_opamp_ac |
-| ff fets, res and cap high, 1.98 V, 85 C | opamp_ac | opamp_pm | ff_rc_high narrow=0 temp=85.0 | wide | 76.041 deg | at least 55 | met | extracted core | ff_rc_high_opamp_ac |
+| ff fets, res and cap high, 1.98 V, 85 C | opamp_ac | opamp_pm | ff_rc_high narrow=0 temp=85.0 | wide | 75.525 deg | at least 55 | met | extracted core | ff_rc_high_opamp_ac |
 | ff fets, res and cap high, 1.98 V, 85 C | opamp_ac | opamp_pm | ff_rc_high narrow=1 temp=85.0 | narrow | 71.638 deg | at least 55 | met | extracted core | ff_rc_high_opamp_ac |
 | ff fets, res and cap high, 1.98 V, 85 C | trim | bias_trim | ff_rc_high temp=27 vdd=1.98 | both | 0.697 % | at most 5 | met | extracted core | ff_rc_high_trim |
 | ff fets, res and cap high, 1.98 V, 85 C | trim | bias_spread | ff_rc_high temp=27 vdd=1.98 | both | -12.282 % | no limit | reported | extracted core | ff_rc_high_trim |
 | ff fets, res and cap high, 1.98 V, 85 C | trim | bias_drift | ff_rc_high temp=27 vdd=1.98 | both | -16.485 % | no limit | reported | extracted core | ff_rc_high_trim |
 | ff fets, res and cap high, 1.98 V, 85 C | startup | startup | ff_rc_high narrow=0 | wide | 0.0 us | at most 10 | met | extracted core | ff_rc_high_startup |
 | ff fets, res and cap high, 1.98 V, 85 C | startup | startup | ff_rc_high narrow=1 | narrow | 0.0 us | at most 10 | met | extracted core | ff_rc_high_startup |
-| ss fets, res and cap low, 1.62 V, -40 C | tone | gain_fc | ss_rc_low narrow=0 | wide | -3.0334 dB | at least -3.4, at most -2.6 | met | extracted core | ss_rc_low_tone |
+| ss fets, res and cap low, 1.62 V, -40 C | tone | gain_fc | ss_rc_low narrow=0 | wide | -3.0333 dB | at least -3.4, at most -2.6 | met | extracted core | ss_rc_low_tone |
 | ss fets, res and cap low, 1.62 V, -40 C | tone | gain_fc | ss_rc_low narrow=1 | narrow | -3.0328 dB | at least -3.4, at most -2.6 | met | extracted core | ss_rc_low_tone |
-| ss fets, res and cap low, 1.62 V, -40 C | tone | power_wide | ss_rc_low narrow=0 | wide | 0.485933904 mW | at most 2.5 | met | extracted core | ss_rc_low_tone |
-| ss fets, res and cap low, 1.62 V, -40 C | tone | power_narrow | ss_rc_low narrow=1 | narrow | 0.1316385756 mW | at most 0.7 | met | extracted core | ss_rc_low_tone |
-| ss fets, res and cap low, 1.62 V, -40 C | tone | switch_stress | ss_rc_low narrow=0 | wide | 1.8173 V | at most 1.98 | met | extracted core | ss_rc_low_tone |
-| ss fets, res and cap low, 1.62 V, -40 C | tone | switch_stress | ss_rc_low narrow=1 | narrow | 1.8408 V | at most 1.98 | met | extracted core | ss_rc_low_tone |
-| ss fets, res and cap low, 1.62 V, -40 C | tone | switch_forward | ss_rc_low narrow=0 | wide | 0.2353 V | at most 0.2 | missed | extracted core | ss_rc_low_tone |
-| ss fets, res and cap low, 1.62 V, -40 C | tone | switch_forward | ss_rc_low narrow=1 | narrow | 0.2602 V | at most 0.2 | missed | extracted core | ss_rc_low_tone |
-| ss fets, res and cap low, 1.62 V, -40 C | settle | settle | ss_rc_low temp=-40.0 | wide | 43.21 ns | at most 110 | met | extracted core | ss_rc_low_settle |
-| ss fets, res and cap low, 1.62 V, -40 C | settle | settle_falling | ss_rc_low direction=-1 temp=-40.0 | wide | 30.4 ns | at most 110 | met | extracted core | ss_rc_low_settle |
-| ss fets, res and cap low, 1.62 V, -40 C | settle | settle_narrow | ss_rc_low direction=1 narrow=1 temp=-40.0 | narrow | 136.1 ns | at most 440 | met | extracted core | ss_rc_low_settle |
-| ss fets, res and cap low, 1.62 V, -40 C | settle | settle_narrow | ss_rc_low direction=-1 narrow=1 temp=-40.0 | narrow | 116.08 ns | at most 440 | met | extracted core | ss_rc_low_settle |
+| ss fets, res and cap low, 1.62 V, -40 C | tone | power_wide | ss_rc_low narrow=0 | wide | 0.485928396 mW | at most 2.5 | met | extracted core | ss_rc_low_tone |
+| ss fets, res and cap low, 1.62 V, -40 C | tone | power_narrow | ss_rc_low narrow=1 | narrow | 0.1316374416 mW | at most 0.7 | met | extracted core | ss_rc_low_tone |
+| ss fets, res and cap low, 1.62 V, -40 C | tone | switch_stress | ss_rc_low narrow=0 | wide | 1.7597 V | at most 1.98 | met | extracted core | ss_rc_low_tone |
+| ss fets, res and cap low, 1.62 V, -40 C | tone | switch_stress | ss_rc_low narrow=1 | narrow | 1.7727 V | at most 1.98 | met | extracted core | ss_rc_low_tone |
+| ss fets, res and cap low, 1.62 V, -40 C | tone | switch_forward | ss_rc_low narrow=0 | wide | 0.1866 V | at most 0.2 | met | extracted core | ss_rc_low_tone |
+| ss fets, res and cap low, 1.62 V, -40 C | tone | switch_forward | ss_rc_low narrow=1 | narrow | 0.1865 V | at most 0.2 | met | extracted core | ss_rc_low_tone |
+| ss fets, res and cap low, 1.62 V, -40 C | settle | settle | ss_rc_low temp=-40.0 | wide | 54.62 ns | at most 110 | met | extracted core | ss_rc_low_settle |
+| ss fets, res and cap low, 1.62 V, -40 C | settle | settle_falling | ss_rc_low direction=-1 temp=-40.0 | wide | 39.2 ns | at most 110 | met | extracted core | ss_rc_low_settle |
+| ss fets, res and cap low, 1.62 V, -40 C | settle | settle_narrow | ss_rc_low direction=1 narrow=1 temp=-40.0 | narrow | 198.35 ns | at most 440 | met | extracted core | ss_rc_low_settle |
+| ss fets, res and cap low, 1.62 V, -40 C | settle | settle_narrow | ss_rc_low direction=-1 narrow=1 temp=-40.0 | narrow | 120.07 ns | at most 440 | met | extracted core | ss_rc_low_settle |
 | ss fets, res and cap low, 1.62 V, -40 C | opamp_ac | opamp_dc_gain | ss_rc_low narrow=0 temp=-40.0 | wide | 75.276 dB | at least 66 | met | extracted core | ss_rc_low_opamp_ac |
 | ss fets, res and cap low, 1.62 V, -40 C | opamp_ac | opamp_dc_gain | ss_rc_low narrow=1 temp=-40.0 | narrow | 75.235 dB | at least 66 | met | extracted core | ss_rc_low_opamp_ac |
 | ss fets, res and cap low, 1.62 V, -40 C | opamp_ac | opamp_pm | ss_rc_low narrow=0 temp=-40.0 | wide | 67.16 deg | at least 55 | met | extracted core | ss_rc_low_opamp_ac |
@@ -200,48 +172,48 @@ Every run ran.
 | Crossing | Bench | Row | Where | Mode | Figure | Limit | Standing | Circuit | Run |
 |---|---|---|---|---|---|---|---|---|---|
 | tt, 1.8 V, 27 C, bond wires | tone | gain_fc | tt bond=1.0 narrow=0 | wide | -3.0336 dB | at least -3.4, at most -2.6 | met | extracted core | tt_bond |
-| tt, 1.8 V, 27 C, bond wires | tone | gain_fc | tt bond=1.0 narrow=1 | narrow | -3.0331 dB | at least -3.4, at most -2.6 | met | extracted core | tt_bond |
-| tt, 1.8 V, 27 C, bond wires | tone | power_wide | tt bond=1.0 narrow=0 | wide | 0.56385132451 mW | at most 2.5 | met | extracted core | tt_bond |
-| tt, 1.8 V, 27 C, bond wires | tone | power_narrow | tt bond=1.0 narrow=1 | narrow | 0.15261847059 mW | at most 0.7 | met | extracted core | tt_bond |
-| tt, 1.8 V, 27 C, bond wires | tone | switch_stress | tt bond=1.0 narrow=0 | wide | 2.0291 V | at most 1.98 | missed | extracted core | tt_bond |
-| tt, 1.8 V, 27 C, bond wires | tone | switch_stress | tt bond=1.0 narrow=1 | narrow | 2.0507 V | at most 1.98 | missed | extracted core | tt_bond |
-| tt, 1.8 V, 27 C, bond wires | tone | switch_forward | tt bond=1.0 narrow=0 | wide | 0.2643 V | at most 0.2 | missed | extracted core | tt_bond |
-| tt, 1.8 V, 27 C, bond wires | tone | switch_forward | tt bond=1.0 narrow=1 | narrow | 0.2859 V | at most 0.2 | missed | extracted core | tt_bond |
+| tt, 1.8 V, 27 C, bond wires | tone | gain_fc | tt bond=1.0 narrow=1 | narrow | -3.0332 dB | at least -3.4, at most -2.6 | met | extracted core | tt_bond |
+| tt, 1.8 V, 27 C, bond wires | tone | power_wide | tt bond=1.0 narrow=0 | wide | 0.56384646468 mW | at most 2.5 | met | extracted core | tt_bond |
+| tt, 1.8 V, 27 C, bond wires | tone | power_narrow | tt bond=1.0 narrow=1 | narrow | 0.1526174626 mW | at most 0.7 | met | extracted core | tt_bond |
+| tt, 1.8 V, 27 C, bond wires | tone | switch_stress | tt bond=1.0 narrow=0 | wide | 1.9642 V | at most 1.98 | met | extracted core | tt_bond |
+| tt, 1.8 V, 27 C, bond wires | tone | switch_stress | tt bond=1.0 narrow=1 | narrow | 1.9758 V | at most 1.98 | met | extracted core | tt_bond |
+| tt, 1.8 V, 27 C, bond wires | tone | switch_forward | tt bond=1.0 narrow=0 | wide | 0.2021 V | at most 0.2 | missed | extracted core | tt_bond |
+| tt, 1.8 V, 27 C, bond wires | tone | switch_forward | tt bond=1.0 narrow=1 | narrow | 0.2017 V | at most 0.2 | missed | extracted core | tt_bond |
 | ss, res and cap high, 1.62 V, -40 C, bond wires | tone | gain_fc | ss bond=1.0 narrow=0 | wide | -3.0329 dB | at least -3.4, at most -2.6 | met | extracted core | ss_bond |
 | ss, res and cap high, 1.62 V, -40 C, bond wires | tone | gain_fc | ss bond=1.0 narrow=1 | narrow | -3.0328 dB | at least -3.4, at most -2.6 | met | extracted core | ss_bond |
-| ss, res and cap high, 1.62 V, -40 C, bond wires | tone | power_wide | ss bond=1.0 narrow=0 | wide | 0.35177836043 mW | at most 2.5 | met | extracted core | ss_bond |
-| ss, res and cap high, 1.62 V, -40 C, bond wires | tone | power_narrow | ss bond=1.0 narrow=1 | narrow | 0.095240941306 mW | at most 0.7 | met | extracted core | ss_bond |
-| ss, res and cap high, 1.62 V, -40 C, bond wires | tone | switch_stress | ss bond=1.0 narrow=0 | wide | 1.852 V | at most 1.98 | met | extracted core | ss_bond |
-| ss, res and cap high, 1.62 V, -40 C, bond wires | tone | switch_stress | ss bond=1.0 narrow=1 | narrow | 1.8713 V | at most 1.98 | met | extracted core | ss_bond |
-| ss, res and cap high, 1.62 V, -40 C, bond wires | tone | switch_forward | ss bond=1.0 narrow=0 | wide | 0.2543 V | at most 0.2 | missed | extracted core | ss_bond |
-| ss, res and cap high, 1.62 V, -40 C, bond wires | tone | switch_forward | ss bond=1.0 narrow=1 | narrow | 0.2765 V | at most 0.2 | missed | extracted core | ss_bond |
+| ss, res and cap high, 1.62 V, -40 C, bond wires | tone | power_wide | ss bond=1.0 narrow=0 | wide | 0.35177414854 mW | at most 2.5 | met | extracted core | ss_bond |
+| ss, res and cap high, 1.62 V, -40 C, bond wires | tone | power_narrow | ss bond=1.0 narrow=1 | narrow | 0.09523912692 mW | at most 0.7 | met | extracted core | ss_bond |
+| ss, res and cap high, 1.62 V, -40 C, bond wires | tone | switch_stress | ss bond=1.0 narrow=0 | wide | 1.7712 V | at most 1.98 | met | extracted core | ss_bond |
+| ss, res and cap high, 1.62 V, -40 C, bond wires | tone | switch_stress | ss bond=1.0 narrow=1 | narrow | 1.7813 V | at most 1.98 | met | extracted core | ss_bond |
+| ss, res and cap high, 1.62 V, -40 C, bond wires | tone | switch_forward | ss bond=1.0 narrow=0 | wide | 0.1914 V | at most 0.2 | met | extracted core | ss_bond |
+| ss, res and cap high, 1.62 V, -40 C, bond wires | tone | switch_forward | ss bond=1.0 narrow=1 | narrow | 0.1912 V | at most 0.2 | met | extracted core | ss_bond |
 
 ## Mismatch
 
 | Crossing | Bench | Row | Where | Mode | Figure | Limit | Standing | Circuit | Run |
 |---|---|---|---|---|---|---|---|---|---|
 | tt, 1.8 V, 27 C, mismatch | tone | gain_fc_mismatch | tt narrow=0.0 sample 1 | wide | -3.0361 dB | at least -3.4, at most -2.6 | met | extracted core | tt_tone_mismatch |
-| tt, 1.8 V, 27 C, mismatch | tone | gain_fc_mismatch | tt narrow=0.0 sample 2 | wide | -3.0366 dB | at least -3.4, at most -2.6 | met | extracted core | tt_tone_mismatch |
-| tt, 1.8 V, 27 C, mismatch | tone | gain_fc_mismatch | tt narrow=0.0 sample 3 | wide | -3.0383 dB | at least -3.4, at most -2.6 | met | extracted core | tt_tone_mismatch |
-| tt, 1.8 V, 27 C, mismatch | tone | gain_fc_mismatch | tt narrow=0.0 sample 4 | wide | -3.0299 dB | at least -3.4, at most -2.6 | met | extracted core | tt_tone_mismatch |
-| tt, 1.8 V, 27 C, mismatch | tone | gain_fc_mismatch | tt narrow=0.0 sample 5 | wide | -3.0357 dB | at least -3.4, at most -2.6 | met | extracted core | tt_tone_mismatch |
-| tt, 1.8 V, 27 C, mismatch | tone | gain_fc_mismatch | tt narrow=0.0 sample 6 | wide | -3.03 dB | at least -3.4, at most -2.6 | met | extracted core | tt_tone_mismatch |
-| tt, 1.8 V, 27 C, mismatch | trim | trim_mismatch | tt temp=27 vdd=1.62 sample 1 | both | 2.951 % | at most 5 | row missed, 2 of 8 outside | extracted core | tt_trim_mismatch |
-| tt, 1.8 V, 27 C, mismatch | trim | trim_mismatch | tt temp=27 vdd=1.62 sample 2 | both | 2.39 % | at most 5 | row missed, 2 of 8 outside | extracted core | tt_trim_mismatch |
-| tt, 1.8 V, 27 C, mismatch | trim | trim_mismatch | tt temp=27 vdd=1.62 sample 3 | both | 2.625 % | at most 5 | row missed, 2 of 8 outside | extracted core | tt_trim_mismatch |
-| tt, 1.8 V, 27 C, mismatch | trim | trim_mismatch | tt temp=27 vdd=1.62 sample 4 | both | 3.735 % | at most 5 | row missed, 2 of 8 outside | extracted core | tt_trim_mismatch |
-| tt, 1.8 V, 27 C, mismatch | trim | trim_mismatch | tt temp=27 vdd=1.98 sample 1 | both | 5.055 % | at most 5 | row missed, 2 of 8 outside | extracted core | tt_trim_mismatch |
-| tt, 1.8 V, 27 C, mismatch | trim | trim_mismatch | tt temp=27 vdd=1.98 sample 2 | both | 5.867 % | at most 5 | missed | extracted core | tt_trim_mismatch |
-| tt, 1.8 V, 27 C, mismatch | trim | trim_mismatch | tt temp=27 vdd=1.98 sample 3 | both | 1.687 % | at most 5 | row missed, 2 of 8 outside | extracted core | tt_trim_mismatch |
-| tt, 1.8 V, 27 C, mismatch | trim | trim_mismatch | tt temp=27 vdd=1.98 sample 4 | both | 2.852 % | at most 5 | row missed, 2 of 8 outside | extracted core | tt_trim_mismatch |
-| ff, res and cap low, 1.98 V, 85 C, mismatch | trim | trim_mismatch | ff temp=27 vdd=1.62 sample 1 | both | 4.967 % | at most 5 | met | extracted core | ff_trim_mismatch |
-| ff, res and cap low, 1.98 V, 85 C, mismatch | trim | trim_mismatch | ff temp=27 vdd=1.62 sample 2 | both | 4.205 % | at most 5 | met | extracted core | ff_trim_mismatch |
-| ff, res and cap low, 1.98 V, 85 C, mismatch | trim | trim_mismatch | ff temp=27 vdd=1.62 sample 3 | both | 1.122 % | at most 5 | met | extracted core | ff_trim_mismatch |
-| ff, res and cap low, 1.98 V, 85 C, mismatch | trim | trim_mismatch | ff temp=27 vdd=1.62 sample 4 | both | 2.235 % | at most 5 | met | extracted core | ff_trim_mismatch |
-| ff, res and cap low, 1.98 V, 85 C, mismatch | trim | trim_mismatch | ff temp=27 vdd=1.98 sample 1 | both | 2.888 % | at most 5 | met | extracted core | ff_trim_mismatch |
-| ff, res and cap low, 1.98 V, 85 C, mismatch | trim | trim_mismatch | ff temp=27 vdd=1.98 sample 2 | both | 3.861 % | at most 5 | met | extracted core | ff_trim_mismatch |
-| ff, res and cap low, 1.98 V, 85 C, mismatch | trim | trim_mismatch | ff temp=27 vdd=1.98 sample 3 | both | 3.277 % | at most 5 | met | extracted core | ff_trim_mismatch |
-| ff, res and cap low, 1.98 V, 85 C, mismatch | trim | trim_mismatch | ff temp=27 vdd=1.98 sample 4 | both | 4.378 % | at most 5 | met | extracted core | ff_trim_mismatch |
+| tt, 1.8 V, 27 C, mismatch | tone | gain_fc_mismatch | tt narrow=0.0 sample 2 | wide | -3.0347 dB | at least -3.4, at most -2.6 | met | extracted core | tt_tone_mismatch |
+| tt, 1.8 V, 27 C, mismatch | tone | gain_fc_mismatch | tt narrow=0.0 sample 3 | wide | -3.0389 dB | at least -3.4, at most -2.6 | met | extracted core | tt_tone_mismatch |
+| tt, 1.8 V, 27 C, mismatch | tone | gain_fc_mismatch | tt narrow=0.0 sample 4 | wide | -3.0332 dB | at least -3.4, at most -2.6 | met | extracted core | tt_tone_mismatch |
+| tt, 1.8 V, 27 C, mismatch | tone | gain_fc_mismatch | tt narrow=0.0 sample 5 | wide | -3.035 dB | at least -3.4, at most -2.6 | met | extracted core | tt_tone_mismatch |
+| tt, 1.8 V, 27 C, mismatch | tone | gain_fc_mismatch | tt narrow=0.0 sample 6 | wide | -3.0295 dB | at least -3.4, at most -2.6 | met | extracted core | tt_tone_mismatch |
+| tt, 1.8 V, 27 C, mismatch | trim | trim_mismatch | tt temp=27 vdd=1.62 sample 1 | both | 2.954 % | at most 5 | met | extracted core | tt_trim_mismatch |
+| tt, 1.8 V, 27 C, mismatch | trim | trim_mismatch | tt temp=27 vdd=1.62 sample 2 | both | 2.665 % | at most 5 | met | extracted core | tt_trim_mismatch |
+| tt, 1.8 V, 27 C, mismatch | trim | trim_mismatch | tt temp=27 vdd=1.62 sample 3 | both | 2.189 % | at most 5 | met | extracted core | tt_trim_mismatch |
+| tt, 1.8 V, 27 C, mismatch | trim | trim_mismatch | tt temp=27 vdd=1.62 sample 4 | both | 4.097 % | at most 5 | met | extracted core | tt_trim_mismatch |
+| tt, 1.8 V, 27 C, mismatch | trim | trim_mismatch | tt temp=27 vdd=1.98 sample 1 | both | 0.82 % | at most 5 | met | extracted core | tt_trim_mismatch |
+| tt, 1.8 V, 27 C, mismatch | trim | trim_mismatch | tt temp=27 vdd=1.98 sample 2 | both | 1.732 % | at most 5 | met | extracted core | tt_trim_mismatch |
+| tt, 1.8 V, 27 C, mismatch | trim | trim_mismatch | tt temp=27 vdd=1.98 sample 3 | both | 1.684 % | at most 5 | met | extracted core | tt_trim_mismatch |
+| tt, 1.8 V, 27 C, mismatch | trim | trim_mismatch | tt temp=27 vdd=1.98 sample 4 | both | 0.709 % | at most 5 | met | extracted core | tt_trim_mismatch |
+| ff, res and cap low, 1.98 V, 85 C, mismatch | trim | trim_mismatch | ff temp=27 vdd=1.62 sample 1 | both | 1.448 % | at most 5 | met | extracted core | ff_trim_mismatch |
+| ff, res and cap low, 1.98 V, 85 C, mismatch | trim | trim_mismatch | ff temp=27 vdd=1.62 sample 2 | both | 0.583 % | at most 5 | met | extracted core | ff_trim_mismatch |
+| ff, res and cap low, 1.98 V, 85 C, mismatch | trim | trim_mismatch | ff temp=27 vdd=1.62 sample 3 | both | 0.601 % | at most 5 | met | extracted core | ff_trim_mismatch |
+| ff, res and cap low, 1.98 V, 85 C, mismatch | trim | trim_mismatch | ff temp=27 vdd=1.62 sample 4 | both | 2.598 % | at most 5 | met | extracted core | ff_trim_mismatch |
+| ff, res and cap low, 1.98 V, 85 C, mismatch | trim | trim_mismatch | ff temp=27 vdd=1.98 sample 1 | both | 2.341 % | at most 5 | met | extracted core | ff_trim_mismatch |
+| ff, res and cap low, 1.98 V, 85 C, mismatch | trim | trim_mismatch | ff temp=27 vdd=1.98 sample 2 | both | 3.848 % | at most 5 | met | extracted core | ff_trim_mismatch |
+| ff, res and cap low, 1.98 V, 85 C, mismatch | trim | trim_mismatch | ff temp=27 vdd=1.98 sample 3 | both | 3.274 % | at most 5 | met | extracted core | ff_trim_mismatch |
+| ff, res and cap low, 1.98 V, 85 C, mismatch | trim | trim_mismatch | ff temp=27 vdd=1.98 sample 4 | both | 1.38 % | at most 5 | met | extracted core | ff_trim_mismatch |
 
 ## Switch on-resistance
 
@@ -268,36 +240,36 @@ Every run ran.
 
 | Run | Command | Wall time (s) | Outcome | Circuit, as signoff names it |
 |---|---|---|---|---|
-| ss_hot_tone | `signoff sim benches/crossings.toml tone --corner ss_hot --samples 0 -j 1 --out build/crossings/ss_hot_tone` | 1098 | ran | Schematic of clkgen, caps1, bootsw, tgate, nsw and 1 more |
-| ss_hot_settle | `signoff sim benches/crossings.toml settle --corner ss_hot --at temp=85 --samples 0 -j 1 --out build/crossings/ss_hot_settle` | 388 | ran | Schematic of clkgen, caps1, bootsw, tgate, nsw and 1 more |
+| ss_hot_tone | `signoff sim benches/crossings.toml tone --corner ss_hot --samples 0 -j 1 --out build/crossings/ss_hot_tone` | 626 | ran | Schematic of clkgen, caps1, bootsw, tgate, nsw and 1 more |
+| ss_hot_settle | `signoff sim benches/crossings.toml settle --corner ss_hot --at temp=85 --samples 0 -j 1 --out build/crossings/ss_hot_settle` | 358 | ran | Schematic of clkgen, caps1, bootsw, tgate, nsw and 1 more |
 | ss_hot_opamp_ac | `signoff sim benches/crossings.toml opamp_ac --corner ss_hot --at temp=85 --samples 0 -j 1 --out build/crossings/ss_hot_opamp_ac` | 8 | ran | Configured netlists |
-| ss_hot_trim | `signoff sim benches/crossings.toml trim --corner ss_hot --at vdd=1.62 --samples 0 -j 1 --out build/crossings/ss_hot_trim` | 17 | ran | Configured netlists |
-| ss_hot_startup | `signoff sim benches/crossings.toml startup --corner ss_hot --samples 0 -j 1 --out build/crossings/ss_hot_startup` | 28 | ran | Configured netlists |
-| ss_hot_switches | `ngspice -b benches/switches.sp, run in build/crossings/ss_hot_switches` | 2 | ran | Schematic of bootsw, tgate, nsw |
-| ff_low_vdd_tone | `signoff sim benches/crossings.toml tone --corner ff_low_vdd --samples 0 -j 1 --out build/crossings/ff_low_vdd_tone` | 1076 | ran | Schematic of clkgen, caps1, bootsw, tgate, nsw and 1 more |
-| ff_low_vdd_settle | `signoff sim benches/crossings.toml settle --corner ff_low_vdd --at temp=85 --samples 0 -j 1 --out build/crossings/ff_low_vdd_settle` | 283 | ran | Schematic of clkgen, caps1, bootsw, tgate, nsw and 1 more |
+| ss_hot_trim | `signoff sim benches/crossings.toml trim --corner ss_hot --at vdd=1.62 --samples 0 -j 1 --out build/crossings/ss_hot_trim` | 27 | ran | Configured netlists |
+| ss_hot_startup | `signoff sim benches/crossings.toml startup --corner ss_hot --samples 0 -j 1 --out build/crossings/ss_hot_startup` | 21 | ran | Configured netlists |
+| ss_hot_switches | `ngspice -b benches/switches.sp, run in build/crossings/ss_hot_switches` | 1 | ran | Schematic of bootsw, tgate, nsw |
+| ff_low_vdd_tone | `signoff sim benches/crossings.toml tone --corner ff_low_vdd --samples 0 -j 1 --out build/crossings/ff_low_vdd_tone` | 603 | ran | Schematic of clkgen, caps1, bootsw, tgate, nsw and 1 more |
+| ff_low_vdd_settle | `signoff sim benches/crossings.toml settle --corner ff_low_vdd --at temp=85 --samples 0 -j 1 --out build/crossings/ff_low_vdd_settle` | 358 | ran | Schematic of clkgen, caps1, bootsw, tgate, nsw and 1 more |
 | ff_low_vdd_opamp_ac | `signoff sim benches/crossings.toml opamp_ac --corner ff_low_vdd --at temp=85 --samples 0 -j 1 --out build/crossings/ff_low_vdd_opamp_ac` | 8 | ran | Configured netlists |
-| ff_low_vdd_trim | `signoff sim benches/crossings.toml trim --corner ff_low_vdd --at vdd=1.62 --samples 0 -j 1 --out build/crossings/ff_low_vdd_trim` | 19 | ran | Configured netlists |
-| ff_low_vdd_startup | `signoff sim benches/crossings.toml startup --corner ff_low_vdd --samples 0 -j 1 --out build/crossings/ff_low_vdd_startup` | 30 | ran | Configured netlists |
+| ff_low_vdd_trim | `signoff sim benches/crossings.toml trim --corner ff_low_vdd --at vdd=1.62 --samples 0 -j 1 --out build/crossings/ff_low_vdd_trim` | 24 | ran | Configured netlists |
+| ff_low_vdd_startup | `signoff sim benches/crossings.toml startup --corner ff_low_vdd --samples 0 -j 1 --out build/crossings/ff_low_vdd_startup` | 23 | ran | Configured netlists |
 | ff_low_vdd_switches | `ngspice -b benches/switches.sp, run in build/crossings/ff_low_vdd_switches` | 1 | ran | Schematic of bootsw, tgate, nsw |
-| ff_rc_high_tone | `signoff sim benches/crossings.toml tone --corner ff_rc_high --samples 0 -j 1 --out build/crossings/ff_rc_high_tone` | 917 | ran | Schematic of clkgen, caps1, bootsw, tgate, nsw and 1 more |
-| ff_rc_high_settle | `signoff sim benches/crossings.toml settle --corner ff_rc_high --at temp=85 --samples 0 -j 1 --out build/crossings/ff_rc_high_settle` | 263 | ran | Schematic of clkgen, caps1, bootsw, tgate, nsw and 1 more |
+| ff_rc_high_tone | `signoff sim benches/crossings.toml tone --corner ff_rc_high --samples 0 -j 1 --out build/crossings/ff_rc_high_tone` | 1112 | ran | Schematic of clkgen, caps1, bootsw, tgate, nsw and 1 more |
+| ff_rc_high_settle | `signoff sim benches/crossings.toml settle --corner ff_rc_high --at temp=85 --samples 0 -j 1 --out build/crossings/ff_rc_high_settle` | 445 | ran | Schematic of clkgen, caps1, bootsw, tgate, nsw and 1 more |
 | ff_rc_high_opamp_ac | `signoff sim benches/crossings.toml opamp_ac --corner ff_rc_high --at temp=85 --samples 0 -j 1 --out build/crossings/ff_rc_high_opamp_ac` | 8 | ran | Configured netlists |
-| ff_rc_high_trim | `signoff sim benches/crossings.toml trim --corner ff_rc_high --at vdd=1.98 --samples 0 -j 1 --out build/crossings/ff_rc_high_trim` | 18 | ran | Configured netlists |
-| ff_rc_high_startup | `signoff sim benches/crossings.toml startup --corner ff_rc_high --samples 0 -j 1 --out build/crossings/ff_rc_high_startup` | 30 | ran | Configured netlists |
+| ff_rc_high_trim | `signoff sim benches/crossings.toml trim --corner ff_rc_high --at vdd=1.98 --samples 0 -j 1 --out build/crossings/ff_rc_high_trim` | 24 | ran | Configured netlists |
+| ff_rc_high_startup | `signoff sim benches/crossings.toml startup --corner ff_rc_high --samples 0 -j 1 --out build/crossings/ff_rc_high_startup` | 22 | ran | Configured netlists |
 | ff_rc_high_switches | `ngspice -b benches/switches.sp, run in build/crossings/ff_rc_high_switches` | 2 | ran | Schematic of bootsw, tgate, nsw |
-| ss_rc_low_tone | `signoff sim benches/crossings.toml tone --corner ss_rc_low --samples 0 -j 1 --out build/crossings/ss_rc_low_tone` | 931 | ran | Schematic of clkgen, caps1, bootsw, tgate, nsw and 1 more |
-| ss_rc_low_settle | `signoff sim benches/crossings.toml settle --corner ss_rc_low --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_rc_low_settle` | 304 | ran | Schematic of clkgen, caps1, bootsw, tgate, nsw and 1 more |
+| ss_rc_low_tone | `signoff sim benches/crossings.toml tone --corner ss_rc_low --samples 0 -j 1 --out build/crossings/ss_rc_low_tone` | 1236 | ran | Schematic of clkgen, caps1, bootsw, tgate, nsw and 1 more |
+| ss_rc_low_settle | `signoff sim benches/crossings.toml settle --corner ss_rc_low --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_rc_low_settle` | 498 | ran | Schematic of clkgen, caps1, bootsw, tgate, nsw and 1 more |
 | ss_rc_low_opamp_ac | `signoff sim benches/crossings.toml opamp_ac --corner ss_rc_low --at temp=-40 --samples 0 -j 1 --out build/crossings/ss_rc_low_opamp_ac` | 8 | ran | Configured netlists |
-| ss_rc_low_trim | `signoff sim benches/crossings.toml trim --corner ss_rc_low --at vdd=1.62 --samples 0 -j 1 --out build/crossings/ss_rc_low_trim` | 17 | ran | Configured netlists |
-| ss_rc_low_startup | `signoff sim benches/crossings.toml startup --corner ss_rc_low --samples 0 -j 1 --out build/crossings/ss_rc_low_startup` | 27 | ran | Configured netlists |
-| ss_rc_low_switches | `ngspice -b benches/switches.sp, run in build/crossings/ss_rc_low_switches` | 2 | ran | Schematic of bootsw, tgate, nsw |
-| ss_ramp_100ns | `signoff sim benches/crossings.toml startup --corner ss --at ramp=1e-7 --samples 0 -j 1 --out build/crossings/ss_ramp_100ns` | 26 | ran | Configured netlists |
-| ss_ramp_1ms | `signoff sim benches/crossings.toml startup --corner ss --at ramp=1e-3 --samples 0 -j 1 --out build/crossings/ss_ramp_1ms` | 25 | ran | Configured netlists |
-| ff_ramp_100ns | `signoff sim benches/crossings.toml startup --corner ff --at ramp=1e-7 --samples 0 -j 1 --out build/crossings/ff_ramp_100ns` | 30 | ran | Configured netlists |
-| ff_ramp_1ms | `signoff sim benches/crossings.toml startup --corner ff --at ramp=1e-3 --samples 0 -j 1 --out build/crossings/ff_ramp_1ms` | 27 | ran | Configured netlists |
-| tt_bond | `signoff sim benches/crossings.toml tone --corner tt --at bond=1 --samples 0 -j 1 --out build/crossings/tt_bond` | 1082 | ran | Schematic of clkgen, caps1, bootsw, tgate, nsw and 1 more |
-| ss_bond | `signoff sim benches/crossings.toml tone --corner ss --at bond=1 --samples 0 -j 1 --out build/crossings/ss_bond` | 1600 | ran | Schematic of clkgen, caps1, bootsw, tgate, nsw and 1 more |
-| tt_tone_mismatch | `signoff sim benches/crossings.toml tone --corner tt --at narrow=0 --samples 6 -j 2 --out build/crossings/tt_tone_mismatch` | 1486 | ran | Schematic of clkgen, caps1, bootsw, tgate, nsw and 1 more |
-| tt_trim_mismatch | `signoff sim benches/crossings.toml trim --corner tt --samples 4 -j 1 --out build/crossings/tt_trim_mismatch` | 171 | ran | Configured netlists |
-| ff_trim_mismatch | `signoff sim benches/crossings.toml trim --corner ff --samples 4 -j 1 --out build/crossings/ff_trim_mismatch` | 169 | ran | Configured netlists |
+| ss_rc_low_trim | `signoff sim benches/crossings.toml trim --corner ss_rc_low --at vdd=1.62 --samples 0 -j 1 --out build/crossings/ss_rc_low_trim` | 33 | ran | Configured netlists |
+| ss_rc_low_startup | `signoff sim benches/crossings.toml startup --corner ss_rc_low --samples 0 -j 1 --out build/crossings/ss_rc_low_startup` | 22 | ran | Configured netlists |
+| ss_rc_low_switches | `ngspice -b benches/switches.sp, run in build/crossings/ss_rc_low_switches` | 1 | ran | Schematic of bootsw, tgate, nsw |
+| ss_ramp_100ns | `signoff sim benches/crossings.toml startup --corner ss --at ramp=1e-7 --samples 0 -j 1 --out build/crossings/ss_ramp_100ns` | 41 | ran | Configured netlists |
+| ss_ramp_1ms | `signoff sim benches/crossings.toml startup --corner ss --at ramp=1e-3 --samples 0 -j 1 --out build/crossings/ss_ramp_1ms` | 32 | ran | Configured netlists |
+| ff_ramp_100ns | `signoff sim benches/crossings.toml startup --corner ff --at ramp=1e-7 --samples 0 -j 1 --out build/crossings/ff_ramp_100ns` | 21 | ran | Configured netlists |
+| ff_ramp_1ms | `signoff sim benches/crossings.toml startup --corner ff --at ramp=1e-3 --samples 0 -j 1 --out build/crossings/ff_ramp_1ms` | 19 | ran | Configured netlists |
+| tt_bond | `signoff sim benches/crossings.toml tone --corner tt --at bond=1 --samples 0 -j 1 --out build/crossings/tt_bond` | 751 | ran | Schematic of clkgen, caps1, bootsw, tgate, nsw and 1 more |
+| ss_bond | `signoff sim benches/crossings.toml tone --corner ss --at bond=1 --samples 0 -j 1 --out build/crossings/ss_bond` | 897 | ran | Schematic of clkgen, caps1, bootsw, tgate, nsw and 1 more |
+| tt_tone_mismatch | `signoff sim benches/crossings.toml tone --corner tt --at narrow=0 --samples 6 -j 2 --out build/crossings/tt_tone_mismatch` | 1039 | ran | Schematic of clkgen, caps1, bootsw, tgate, nsw and 1 more |
+| tt_trim_mismatch | `signoff sim benches/crossings.toml trim --corner tt --samples 4 -j 1 --out build/crossings/tt_trim_mismatch` | 154 | ran | Configured netlists |
+| ff_trim_mismatch | `signoff sim benches/crossings.toml trim --corner ff --samples 4 -j 1 --out build/crossings/ff_trim_mismatch` | 196 | ran | Configured netlists |

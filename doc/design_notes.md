@@ -100,6 +100,9 @@ Each entry is a failure seen in a simulation, with its cause and the fix that wa
   quarter of its slew rate at ss, wide (26.99 MHz and 14.5 V/us in the model bench, from 28.42 MHz
   and 19.4 V/us), and the wide settle row reads 88.2 ns at ss, -40 C (from 70.7 ns, limit 110 ns).
   The worst phase margin is unchanged at 62.8 degrees.
+- In `make crossings` of 2026-12-25 switch_forward reads 0.2021 V (wide) and 0.2017 V (narrow)
+  at tt with bond wires in VDD and VSS, just over its 0.2 V, and switch_stress 2.169 V at ff with
+  res and cap high. Both are listed in signoff/pending.
 - Open: switch_stress stays listed in signoff/pending at 2.157 V (ff, narrow). The bootstrapped
   switches' internal nodes alone read 1.991 to 1.996 V at ff, above the 1.98 V limit, so no change
   at the summing node can meet the row by itself.
