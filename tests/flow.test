@@ -53,16 +53,16 @@ test flow-metrics-5 {an empty file fails} -body {
 
 # KLAYOUT DRC
 test flow-drc-1 {two markers} -body {
-    flow::lyrdb_items [case_text drc_two.lyrdb]
+    flow::lyrdb_items [case_text drc_two.xml]
 } -result 2
 
 test flow-drc-2 {a clean report} -body {
-    regsub -all {<item>.*?</item>} [case_text drc_two.lyrdb] {} clean
+    regsub -all {<item>.*?</item>} [case_text drc_two.xml] {} clean
     flow::lyrdb_items $clean
 } -result 0
 
 test flow-drc-3 {a truncated report fails} -body {
-    flow::lyrdb_items [string range [case_text drc_two.lyrdb] 0 400]
+    flow::lyrdb_items [string range [case_text drc_two.xml] 0 400]
 } -returnCodes error -result {flow: not a whole KLayout report database}
 
 test flow-drc-4 {an empty report fails} -body {
