@@ -60,8 +60,8 @@ every reset.
 
 | Configuration | signoff version | Date of the run | Verdict |
 |---|---|---|---|
-| dulbq | 1.6c | 2026-12-25 18:49 UTC | OPEN |
-| core | 1.6c | 2026-12-25 18:30 UTC | PASS |
+| dulbq | 1.6c | 2026-12-25 21:10 UTC | OPEN |
+| core | 1.6c | 2026-12-25 20:49 UTC | PASS |
 
 The date is the time at which the run wrote its report. Each figure names its source:
 
@@ -178,7 +178,7 @@ R22). To avoid the error:
 ## Drawn core
 
 The bias with its trim ladder and the op-amp are drawn in Magic and extracted. From the
-core run of 2026-12-25 18:30 UTC:
+core run of 2026-12-25 20:49 UTC:
 
 | Cell | Area (um2) | Extracted wiring (fF) | DRC | LVS |
 |---|---|---|---|---|
@@ -194,6 +194,12 @@ The response in both modes, from the model's sweep (model):
 ![Response over frequency, both modes, model](response.png)
 
 The corner tone at tt in the wide mode, from the dulbq run of
-2026-12-25 18:49 UTC (extracted core in the filter):
+2026-12-25 21:10 UTC (extracted core in the filter):
 
 ![Corner tone, tt, wide mode, extracted core in the filter](tone_tt_wide.png)
+
+## Open items
+
+These items of the pending list stand against a release:
+
+- switch_forward_bond: in make crossings (doc/crossings.md) the tone run at tt with bond wires (1 nH, 0.2 ohm in VDD and VSS) reads 0.2021 V wide and 0.2017 V narrow against the 0.2 V of switch_forward, which is met at every locked corner (worst 0.1954 V): the summing-node dip and the bond wires' bounce add. Same cause as switch_stress, with the recorded attempts in the design notes (summing node dips below VSS, and the bootstrapped switch's precharge pfet)
