@@ -78,34 +78,6 @@ proc crossings::case {id group crossing bench cores cost args} {
 }
 
 # PARSING SIGNOFF'S OUTPUT
-# values.csv as signoff sim leaves it: one row per figure.
-proc crossings::read_values {path} {
-    if {![file exists $path]} {error "no values.csv at $path"}
-    set in [open $path r]
-    set text [read $in]
-    close $in
-    set lines [split [string trimright $text \n] \n]
-    if {![llength $lines] || [lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path does not begin with the header row,where,value,unit,netlist"
-    }
-    set figures {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [csv::split $line]
-        if {[llength $fields] != 5} {
-            error "$path line $number has [llength $fields] fields, expected 5"
-        }
-        lassign $fields row where value unit netlist
-        if {$row eq "" || $where eq ""} {error "$path line $number has no row or no place"}
-        if {![string is double -strict $value] || [string tolower $value] in {nan inf -inf}} {
-            error "$path line $number: '$value' is not a number"
-        }
-        lappend figures [dict create row $row where $where value $value unit $unit netlist $netlist]
-    }
-    return $figures
-}
-
 # The "row NAME, VERDICT: ..." lines that signoff sim prints, by row name.
 proc crossings::row_lines {text} {
     set rows {}
@@ -229,7 +201,7 @@ proc crossings::record_sim {case output status seconds} {
     dict set record phrase [circuit $output]
     dict set record state [core_state $folder]
     if {$status in {0 1}} {
-        if {[catch {read_values [file join $folder spec values.csv]} figures]} {
+        if {[catch {figures::read_values [file join $folder spec values.csv]} figures]} {
             dict lappend record failures $figures
             return $record
         }

@@ -1,5 +1,5 @@
 package require json
-package require csv
+source [file join [file dirname [file normalize [info script]]] .. meas figures.tcl]
 
 namespace eval sheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -171,26 +171,18 @@ proc sheet::read_table {path} {
 }
 
 proc sheet::read_values {path} {
-    set lines [split [string trim [slurp $path "values file"]] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "datasheet: $path does not begin with the header row,where,value,unit,netlist"
-    }
+    if {[catch {figures::read_values $path} figures]} {error "datasheet: $figures"}
     set values {}
     set count 1
-    foreach line [lrange $lines 1 end] {
+    foreach figure $figures {
         incr count
-        set fields [csv::split $line]
-        if {[llength $fields] != 5} {
-            error "datasheet: $path line $count has [llength $fields] fields, expected 5"
-        }
-        lassign $fields name where value unit netlist
-        dict lappend values $name [dict create where [parse_where $where "$path line $count"] \
-            value [number $value "$path line $count"] unit $unit]
+        dict lappend values [dict get $figure row] [dict create \
+            where [parse_where [dict get $figure where] "$path line $count"] \
+            value [dict get $figure value] unit [dict get $figure unit]]
     }
     return $values
 }
 
-# "tt narrow=0 temp=-40" or "tt, sigma of 30 samples"
 proc sheet::parse_where {text context} {
     if {![regexp {^(\w+)(,\s*(.*)|(( \w+=\S+)*))$} $text -> corner - note pairs]} {
         error "datasheet: $context has the place '$text'"
@@ -239,16 +231,6 @@ proc sheet::printed {text} {
 }
 
 # PICKS
-proc sheet::lowest {values} {
-    if {![llength $values]} {error "datasheet: no values to pick from"}
-    return [tcl::mathfunc::min {*}$values]
-}
-
-proc sheet::highest {values} {
-    if {![llength $values]} {error "datasheet: no values to pick from"}
-    return [tcl::mathfunc::max {*}$values]
-}
-
 # The value nearest its limit, or the largest magnitude where the row has no limit
 proc sheet::worst {values row} {
     if {![llength $values]} {error "datasheet: no values to pick from"}
@@ -305,8 +287,8 @@ proc sheet::summary {row entries} {
             dict set line min "tt only"
             dict set line max "tt only"
         } else {
-            dict set line min [figure [lowest $values] $digits]
-            dict set line max [figure [highest $values] $digits]
+            dict set line min [figure [wave::lowest $values] $digits]
+            dict set line max [figure [wave::highest $values] $digits]
         }
         set warm [lmap entry $typical {
             set params [dict get $entry where params]
@@ -438,7 +420,7 @@ proc sheet::read_run {folder config_path pending} {
         } else {
             if {![llength $entries]} {error "datasheet: $name is measured in table.md but has no line in values.csv"}
             set numbers [lmap entry $entries {dict get $entry value}]
-            foreach {key value} [list least [lowest $numbers] greatest [highest $numbers]] {
+            foreach {key value} [list least [wave::lowest $numbers] greatest [wave::highest $numbers]] {
                 set printed [dict get $row $key]
                 if {abs($value - $printed) > 1e-4 * max(abs($value), abs($printed)) + 1e-12} {
                     error "datasheet: $name reads $key $printed in table.md but [figure $value] in values.csv"

@@ -32,38 +32,38 @@ Not a sign-off. Schematic of bias, opamp; runs in build/crossings/test/spec
 test crossings-values-1 {every figure of a values.csv, in order} -body {
     set folder [values_file good [list $header {startup,ss_hot narrow=0,1.331,us,schematic} \
         {startup,ss_hot narrow=1,-2.5e-1,us,schematic}]]
-    lmap figure [crossings::read_values [file join $folder spec values.csv]] {
+    lmap figure [figures::read_values [file join $folder spec values.csv]] {
         list [dict get $figure row] [dict get $figure where] [dict get $figure value]
     }
 } -result {{startup {ss_hot narrow=0} 1.331} {startup {ss_hot narrow=1} -2.5e-1}}
 
 test crossings-values-2 {a missing values.csv fails} -body {
-    crossings::read_values [file join [makeDirectory none] spec values.csv]
+    figures::read_values [file join [makeDirectory none] spec values.csv]
 } -returnCodes error -match glob -result {no values.csv*}
 
 test crossings-values-3 {a values.csv without its header fails} -body {
     set folder [values_file headless [list {startup,ss_hot narrow=0,1.331,us,schematic}]]
-    crossings::read_values [file join $folder spec values.csv]
+    figures::read_values [file join $folder spec values.csv]
 } -returnCodes error -match glob -result {*does not begin with the header*}
 
 test crossings-values-4 {an empty values.csv fails} -body {
     set folder [values_file empty {}]
-    crossings::read_values [file join $folder spec values.csv]
+    figures::read_values [file join $folder spec values.csv]
 } -returnCodes error -match glob -result {*does not begin with the header*}
 
 test crossings-values-5 {a line with a field missing fails} -body {
     set folder [values_file short [list $header {startup,ss_hot narrow=0,1.331,us}]]
-    crossings::read_values [file join $folder spec values.csv]
+    figures::read_values [file join $folder spec values.csv]
 } -returnCodes error -match glob -result {*line 2 has 4 fields, expected 5}
 
 test crossings-values-6 {a value that is no number fails} -body {
     set folder [values_file garbled [list $header {startup,ss_hot narrow=0,1.3x1,us,schematic}]]
-    crossings::read_values [file join $folder spec values.csv]
+    figures::read_values [file join $folder spec values.csv]
 } -returnCodes error -match glob -result {*'1.3x1' is not a number}
 
 test crossings-values-7 {nan is no figure} -body {
     set folder [values_file nan [list $header {tone,tt narrow=0,nan,dB,schematic}]]
-    crossings::read_values [file join $folder spec values.csv]
+    figures::read_values [file join $folder spec values.csv]
 } -returnCodes error -match glob -result {*'nan' is not a number}
 
 # ROW LINES

@@ -95,11 +95,11 @@ test sheet-worst-4 {largest magnitude without a limit keeps its sign, both order
 } -result {-4.0 -4.0}
 
 test sheet-worst-5 {extremes in both orders} -body {
-    list [sheet::lowest {2 -1.5 7}] [sheet::lowest {7 -1.5 2}] [sheet::highest {2 -1.5 7}] [sheet::highest {7 2 -1.5}]
+    list [wave::lowest {2 -1.5 7}] [wave::lowest {7 -1.5 2}] [wave::highest {2 -1.5 7}] [wave::highest {7 2 -1.5}]
 } -result {-1.5 -1.5 7 7}
 
 test sheet-worst-6 {nothing to pick from fails} -body {
-    sheet::highest {}
+    wave::highest {}
 } -returnCodes error -match glob -result {*no values*}
 
 # SUMMARY
@@ -257,7 +257,7 @@ test sheet-fail-2 {a missing values file fails} -setup {
     file delete [file join $runs filter spec values.csv]
 } -body {
     sheet::write [sheet_options $runs]
-} -returnCodes error -match glob -result {datasheet: no values file at *values.csv}
+} -returnCodes error -match glob -result {datasheet: no values.csv at *values.csv}
 
 test sheet-fail-3 {a missing table fails} -setup {
     set runs [sheet_runs fail3]
@@ -271,7 +271,7 @@ test sheet-fail-4 {a garbled value fails with its line} -setup {
     append_line [file join $runs filter spec values.csv] "gain_fc,tt narrow=0,-3.0x,dB,schematic"
 } -body {
     sheet::write [sheet_options $runs]
-} -returnCodes error -match glob -result {*values.csv line 21 reads '-3.0x', not a number}
+} -returnCodes error -match glob -result {datasheet: *values.csv line 21: '-3.0x' is not a number}
 
 test sheet-fail-5 {a short values line fails} -setup {
     set runs [sheet_runs fail5]
