@@ -42,11 +42,11 @@ proc bias::fixture {code supply {narrow 0} {ramp ""}} {
     set value [expr {$ramp eq "" ? $level : "pwl(0 0 $ramp $level)"}]
     set deck "Vnarrow narrow_src 0 $value\nRnarrow narrow_src narrow 1k\n[trim_pins $code $supply $ramp]"
     append deck {
-Xbias vdd 0 narrow t3 t2 t1 t0 s1 s2 bias
+Xbias vdd 0 narrow t3 t2 t1 t0 s1 s2 vref vrefa bias
 Vout1 a1 s1 0
 Vout2 a2 s2 0
-Xamp1 vdd 0 0 0 o1 a1 opamp
-Xamp2 vdd 0 0 0 o2 a2 opamp
+Xamp1 vdd 0 vrefa vrefa o1 a1 opamp
+Xamp2 vdd 0 vrefa vrefa o2 a2 opamp
 Co1 o1 0 1p
 Co2 o2 0 1p
 }

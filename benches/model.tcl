@@ -76,11 +76,11 @@ append deck [string map [list @CUNIT $cunit @CI1 [dict get $caps ci1] @CD [dict 
 
 Vdd vdd 0 {vdd}
 Xpins narrow trim3 trim2 trim1 trim0 reset_pins level={narrow} supply={vdd}
-Xbias vdd 0 narrow trim3 trim2 trim1 trim0 ib1 ib2 bias
+Xbias vdd 0 narrow trim3 trim2 trim1 trim0 ib1 ib2 vref vrefa bias
 Vcm cm 0 0.6
 
 * OPEN LOOP
-Xop vdd 0 0 inn out ib1 opamp
+Xop vdd 0 vrefa inn out ib1 opamp
 Cfb out sum {cf}
 Cin sum 0 {cin+cpar}
 Cout out 0 {cout}
@@ -94,7 +94,7 @@ Vinject inn servo dc 0 ac 1
 * INTEGRATING PHASE
 * The summing node's DC comes through 10 Gohm from a servo that rests the output at 0.9 V and
 * stays put during the steps.
-Xstep vdd 0 0 ssum sout ib2 opamp
+Xstep vdd 0 vrefa ssum sout ib2 opamp
 Cfs sout ssum {cf}
 Cins sdrive ssum {cin}
 Cps ssum 0 {cpar}

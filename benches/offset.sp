@@ -12,11 +12,12 @@ opamp input offset with the output servoed to vcm
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Xpins narrow trim3 trim2 trim1 trim0 reset_pins level={narrow} supply={vdd}
-Xbias vdd 0 narrow trim3 trim2 trim1 trim0 ib1 ib2 bias
+Xbias vdd 0 narrow trim3 trim2 trim1 trim0 ib1 ib2 vref vrefa bias
 
 * OP-AMP UNDER TEST
+* The non-inverting input sits on the bias block's VREFA, as in the filter.
 Xop vdd 0 inp inn out ib1 opamp
-Rinp inp 0 1k
+Rinp inp vrefa 1k
 Cout out 0 1.05p
 
 * The servo drives inn with 1000 times the output error, so the output sits
@@ -28,7 +29,7 @@ Eservo drive 0 hold 0 1
 Rinn drive inn 1k
 
 * SECOND OUTPUT LOAD
-Xload vdd 0 0 0 out_load ib2 opamp
+Xload vdd 0 vrefa vrefa out_load ib2 opamp
 Cload out_load 0 1.05p
 
 .control

@@ -11,17 +11,18 @@ opamp loop gain at the four integrator loads
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Xpins_a narrow_a trim3_a trim2_a trim1_a trim0_a reset_pins level={narrow} supply={vdd}
-Xbias_a vdd 0 narrow_a trim3_a trim2_a trim1_a trim0_a ib_a1 ib_a2 bias
+Xbias_a vdd 0 narrow_a trim3_a trim2_a trim1_a trim0_a ib_a1 ib_a2 vref_a vrefa_a bias
 Xpins_b narrow_b trim3_b trim2_b trim1_b trim0_b reset_pins level={narrow} supply={vdd}
-Xbias_b vdd 0 narrow_b trim3_b trim2_b trim1_b trim0_b ib_b1 ib_b2 bias
+Xbias_b vdd 0 narrow_b trim3_b trim2_b trim1_b trim0_b ib_b1 ib_b2 vref_b vrefa_b bias
 
 Vcm cm 0 {vcm}
 
 * Each loop is opened in series at inn, where the feedback side (sum) drives
 * only a gate. The servo sets the DC level of inn so the output rests at vcm,
 * and its 1e9 s time constant keeps it out of the AC result.
-.subckt opamp_loop vdd ib cm cf=1p cin=0.1p cout=0.05p
-Xop vdd 0 0 inn out ib opamp
+* The non-inverting input sits on VREFA of the bias block that feeds the op-amp.
+.subckt opamp_loop vdd ib cm ref cf=1p cin=0.1p cout=0.05p
+Xop vdd 0 ref inn out ib opamp
 Cfb out sum {cf}
 Cin sum 0 {cin}
 Cout out 0 {cout}
@@ -42,10 +43,10 @@ Vinject inn servo dc 0 ac 1
 .param cpar=0.1p
 .param cwire=0.05p
 .param cv1=1p
-Xint1 vdd ib_a1 cm opamp_loop cf={(units_ci1+units_cd)*cunit} cin={(units_ca+units_cb)*cunit+cpar} cout={units_cc*cunit+cv1+cwire}
-Xhold1 vdd ib_a2 cm opamp_loop cf={units_ci1*cunit} cin={cpar} cout={cv1+cwire}
-Xint2 vdd ib_b1 cm opamp_loop cf={units_ci2*cunit} cin={units_cc*cunit+cpar} cout={1p+cwire}
-Xhold2 vdd ib_b2 cm opamp_loop cf={units_ci2*cunit} cin={cpar} cout={units_cb*cunit+1p+cwire}
+Xint1 vdd ib_a1 cm vrefa_a opamp_loop cf={(units_ci1+units_cd)*cunit} cin={(units_ca+units_cb)*cunit+cpar} cout={units_cc*cunit+cv1+cwire}
+Xhold1 vdd ib_a2 cm vrefa_a opamp_loop cf={units_ci1*cunit} cin={cpar} cout={cv1+cwire}
+Xint2 vdd ib_b1 cm vrefa_b opamp_loop cf={units_ci2*cunit} cin={units_cc*cunit+cpar} cout={1p+cwire}
+Xhold2 vdd ib_b2 cm vrefa_b opamp_loop cf={units_ci2*cunit} cin={cpar} cout={units_cb*cunit+1p+cwire}
 
 * NULLING FET THRESHOLD
 * A bench copy of the nulling nfet (same size, body to source) as a diode at 0.1 uA per square

@@ -45,9 +45,9 @@ Rfb fb_src fb 200
 
 * FIRST INTEGRATOR, LOADED BY THE SECOND
 Xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb clkgen
-Xbias vdd 0 narrow trim3 trim2 trim1 trim0 ib1 ib2 bias
-Xint1 vdd 0 vin fb v1 vcm p1 p1b p2 p2b p1e p2e ib1 dulbq_int1
-Xint2 vdd 0 v1 v2 vcm p1 p1b p2 p2b p1e p2e ib2 dulbq_int2
+Xbias vdd 0 narrow trim3 trim2 trim1 trim0 ib1 ib2 vref vrefa bias
+Xint1 vdd 0 vin fb v1 vcm p1 p1b p2 p2b p1e p2e ib1 vref vrefa dulbq_int1
+Xint2 vdd 0 v1 v2 vcm p1 p1b p2 p2b p1e p2e ib2 vref vrefa dulbq_int2
 Cload v2 0 1p
 
 .ic v(v1)={vcm-step} v(v2)=0.6

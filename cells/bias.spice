@@ -1,4 +1,4 @@
-.subckt bias vdd vss narrow trim3 trim2 trim1 trim0 ib1 ib2
+.subckt bias vdd vss narrow trim3 trim2 trim1 trim0 ib1 ib2 vref vrefa
 
 * BETA MULTIPLIER
 * The pair runs in moderate to weak inversion, where the current follows kT/q over R
@@ -76,5 +76,43 @@ XM39 ib2_leg1 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=
 XM40 ib2_leg2 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM41 ib2_leg3 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM42 ib2_leg4 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* VREF GENERATOR
+* The core current through a res_high_po resistor, so VREF follows a ratio of resistors.
+* The diode lifts the gate by one VGS, and the follower takes it off again at the same
+* current density and the same source level, so body effect cancels.
+XM43 vref_g pgate vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=4 nf=8 ad=8.12 as=9.28 pd=66.32 ps=75.88  $ four copies of M3, about 10 uA
+XM44 vref_g vref_g vref_r vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ level shift
+XR9 vref_r ref1 vss sky130_fd_pr__res_high_po W=1.41 L=23.15  $ five strips of the main resistor's unit, 0.27 V at 10 uA
+XR10 ref1 ref2 vss sky130_fd_pr__res_high_po W=1.41 L=23.15
+XR11 ref2 ref3 vss sky130_fd_pr__res_high_po W=1.41 L=23.15
+XR12 ref3 ref4 vss sky130_fd_pr__res_high_po W=1.41 L=23.15
+XR13 ref4 vss vss sky130_fd_pr__res_high_po W=1.41 L=23.15
+
+* VREF BUFFER
+* The follower sources any charge the resets take; the sink removes what they return.
+XM45 vdd vref_g vref vss sky130_fd_pr__nfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=13.05 pd=82.32 ps=96.22  $ 4x the diode, 40 uA wide
+XM46 vref vdd vref_leg1 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ always on, same drop as the others
+XM47 vref narrow_b vref_leg2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ off in narrow mode
+XM48 vref narrow_b vref_leg3 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM49 vref narrow_b vref_leg4 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM50 vref_leg1 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=32 L=8 nf=4 ad=4.64 as=5.8 pd=33.16 ps=41.45  $ 10 uA, four sink legs
+XM51 vref_leg2 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=32 L=8 nf=4 ad=4.64 as=5.8 pd=33.16 ps=41.45
+XM52 vref_leg3 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=32 L=8 nf=4 ad=4.64 as=5.8 pd=33.16 ps=41.45
+XM53 vref_leg4 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=32 L=8 nf=4 ad=4.64 as=5.8 pd=33.16 ps=41.45
+XCref1 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ decoupling, 1.8 pF each
+XCref2 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCref3 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCref4 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* VREFA
+* A quiet copy of VREF for the op-amps' inputs: the resets' kicks reach it only as their
+* average over about a microsecond.
+XR14 vref refa1 vss sky130_fd_pr__res_high_po W=0.35 L=50  $ about 190 kohm in four strips
+XR15 refa1 refa2 vss sky130_fd_pr__res_high_po W=0.35 L=50
+XR16 refa2 refa3 vss sky130_fd_pr__res_high_po W=0.35 L=50
+XR17 refa3 vrefa vss sky130_fd_pr__res_high_po W=0.35 L=50
+XCrefa1 vrefa vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 3.6 pF, far above the pairs' gates
+XCrefa2 vrefa vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 .ends bias

@@ -19,9 +19,9 @@ set switches {
     xint1.xcb_cm tgate {v(vcm) v(xdut.xint1.cb_b) v(xdut.p2) v(xdut.p2b) v(vdd) v(vss)}
     xint1.xcd_cm tgate {v(vcm) v(xdut.xint1.cd_b) v(xdut.p2) v(xdut.p2b) v(vdd) v(vss)}
     xint2.xcc_cm tgate {v(vcm) v(xdut.xint2.cc_b) v(xdut.p2) v(xdut.p2b) v(vdd) v(vss)}
-    xint1.xr1_gnd nsw {v(xdut.xint1.r1) v(vss) v(xdut.p2e) v(vss)}
+    xint1.xr1_ref nsw {v(xdut.xint1.r1) v(xdut.vref) v(xdut.p2e) v(vss)}
     xint1.xr1_sum nsw {v(xdut.xint1.r1) v(xdut.xint1.sum1) v(xdut.p1e) v(vss)}
-    xint2.xr2_gnd nsw {v(xdut.xint2.r2) v(vss) v(xdut.p1e) v(vss)}
+    xint2.xr2_ref nsw {v(xdut.xint2.r2) v(xdut.vref) v(xdut.p1e) v(vss)}
     xint2.xr2_sum nsw {v(xdut.xint2.r2) v(xdut.xint2.sum2) v(xdut.p2e) v(vss)}
 }
 set inner {gate top bot pass mid}
