@@ -20,14 +20,17 @@ check-mode:
 NARROW = $(if $(filter slow,$(MODE)),1,0)
 
 # WHOLE FILTER ON THE CORNER TONE
+# The source is read from the cell netlists that the run itself used.
 sim: check-corner check-mode
-	@echo "tone bench, corner $(CORNER), mode $(MODE) (narrow=$(NARROW)): schematic, every block as transistors"
+	@echo "tone bench, corner $(CORNER), mode $(MODE) (narrow=$(NARROW)), every block as transistors"
 	signoff sim $(CONFIG) tone --corner $(CORNER) --at narrow=$(NARROW)
+	@echo "tone bench figures from: $$(tclsh doc/datasheet.tcl source build/signoff/dulbq.sim.tone tone)"
 
 # BIAS TRIM SEARCH
 trim: check-corner
-	@echo "trim search, corner $(CORNER): schematic bias with op-amp loads"
+	@echo "trim search, corner $(CORNER): bias with op-amp loads"
 	signoff sim $(CONFIG) trim --corner $(CORNER)
+	@echo "trim figures from: $$(tclsh doc/datasheet.tcl source build/signoff/dulbq.sim.trim trim)"
 
 # CONTROL LOGIC
 # Neither bench has analog corners. The flow runs on two threads.

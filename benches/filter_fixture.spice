@@ -27,4 +27,8 @@ Rsrc vsrc vin 1k
 Cload vout 0 1p
 Xdut vdd vss vin vout vcm clk narrow trim3 trim2 trim1 trim0 dulbq
 
-.ic v(xdut.v1)=0.6 v(vout)=0.6
+* The summing nodes float in the operating point. They start at their rest on VREFA, which the
+* deck reads from a first operating point into sum_rest; otherwise the integrating capacitors
+* start charged as if the op-amp inputs sat at VSS, and the first tone periods carry the error.
+.param sum_rest=0.28
+.ic v(xdut.v1)=0.6 v(vout)=0.6 v(xdut.xint1.sum1)={sum_rest} v(xdut.xint2.sum2)={sum_rest}

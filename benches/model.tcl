@@ -16,6 +16,7 @@ set narrow [expr {int($env(SIGNOFF_NARROW))}]
 set dir $env(SIGNOFF_DIR)
 set fs [expr {4e6 / (1 + 3 * $narrow)}]
 set seed 1
+set seeds {1 2 3}
 
 # Runs a deck from the project root, where the fixtures' own includes resolve, and returns its log.
 proc spice {name deck} {
@@ -80,7 +81,12 @@ Xbias vdd 0 narrow trim3 trim2 trim1 trim0 ib1 ib2 vref vrefa bias
 Vcm cm 0 0.6
 
 * OPEN LOOP
-Xop vdd 0 vrefa inn out ib1 opamp
+* The input sits on VREFA through a bench filter far below the band, so .noise gives the op-amp's
+* own noise. The reference's noise is common to the inputs and the resets and cancels in the
+* charge transfer, all but VREFA against VREF, which is run on its own below.
+Rquiet vrefa quiet 1meg
+Cquiet quiet 0 1
+Xop vdd 0 quiet inn out ib1 opamp
 Cfb out sum {cf}
 Cin sum 0 {cin+cpar}
 Cout out 0 {cout}
@@ -114,6 +120,8 @@ append deck "let gain = db(v(out)/v(inn))\nmeas ac a0_db find gain at=10\nmeas a
 append deck "if a0_db < 1e29\n  print a0_db\nend\nif gbw_hz < 1e29\n  print gbw_hz\nend\n"
 append deck "noise v(out) vinject dec 20 1k 1g\nsetplot noise1\nlet density = inoise_spectrum\n"
 append deck "set wr_singlescale\nset wr_vecnames\nwrdata [file join $dir noise.txt] density\n"
+append deck "noise v(vrefa,vref) vinject dec 20 1k 1g\nsetplot noise3\nlet density = onoise_spectrum\n"
+append deck "wrdata [file join $dir refnoise.txt] density\n"
 foreach {name level} {a0_low_db 0.35 a0_high_db 0.85} {
     append deck "alter vcm dc=$level\nac lin 1 10 10\nlet $name = db(v(out)/v(inn))\nprint $name\n"
 }
@@ -128,12 +136,46 @@ if {[catch {
     set a0_low_db [model::figure $text a0_low_db 20 200]
     set a0_high_db [model::figure $text a0_high_db 20 200]
     set frequencies [wave::column $noise frequency]
-    set densities [wave::column $noise density]
+    set own [wave::column $noise density]
+    set reference [wave::column [wave::read [file join $dir refnoise.txt]] density]
+    set densities [model::power_sum $own $reference]
     set noise_v_rthz [model::noise_floor $frequencies $densities $fs $gbw_hz]
+    set noise_1khz [model::density_at $frequencies $own 1e3]
+    set noise_1mhz [model::density_at $frequencies $own 1e6]
+    set reference_1khz [model::density_at $frequencies $reference 1e3]
+    set reference_1mhz [model::density_at $frequencies $reference 1e6]
     set flicker_v2 [model::flicker $frequencies $densities $noise_v_rthz 1e3 [expr {$fs / 20}]]
     set step [wave::read [file join $dir step.txt]]
     set slew_v_per_s [model::step_slew [wave::column $step time] [wave::column $step v(sout)] $edge $hold $step_out]
 } message]} {fail $message}
+
+# INTEGRATOR 2'S OP-AMP
+# Its own open loop with integrator 2's integrating load, for its GBW.
+set deck "* model bench: op-amp GBW with integrator 2's load\n$header\n$netlist\n"
+append deck ".include [file join $root benches pins.spice]\n"
+append deck [string map [list @CUNIT $cunit @CI2 [dict get $caps ci2] @CC [dict get $caps cc]] {
+.param cunit=@CUNIT cpar=0.1p cwire=0.05p
+.param cf={@CI2*cunit} cin={@CC*cunit} cout={1p+cwire}
+
+Vdd vdd 0 {vdd}
+Xpins narrow trim3 trim2 trim1 trim0 reset_pins level={narrow} supply={vdd}
+Xbias vdd 0 narrow trim3 trim2 trim1 trim0 ib1 ib2 vref vrefa bias
+Vcm cm 0 0.6
+Xop vdd 0 vrefa inn out ib2 opamp
+Cfb out sum {cf}
+Cin sum 0 {cin+cpar}
+Cout out 0 {cout}
+Rsum sum 0 1e12
+Gservo 0 hold out cm 1m
+Rhold hold 0 1meg
+Chold hold 0 1k
+Eservo servo sum hold 0 1
+Vinject inn servo dc 0 ac 1
+}]
+append deck ".control\nset num_threads=1\nop\nac dec 40 1 1g\nlet gbw2_hz = 1e30\n"
+append deck "let gain = db(v(out)/v(inn))\nmeas ac gbw2_hz when gain=0 fall=1\n"
+append deck "if gbw2_hz < 1e29\n  print gbw2_hz\nend\n.endc\n.end\n"
+if {[catch {model::figure [spice opamp2 $deck] gbw2_hz 1e5 1e10} gbw2_hz]} {fail $gbw2_hz}
 
 # TRANSISTOR FILTER ON THE CORNER TONE
 # One tone period from rest settles and the next is recorded. The model runs the same window from
@@ -150,17 +192,19 @@ Vsrc vsrc 0 sin(0.6 0.25 {ftone})
 .option method=gear
 .tran {1/(250*fs)} {tstop}
 }]
-append deck ".control\nset num_threads=1\nsave v(vsrc) v(vout) v(xdut.p2)\nrun\n"
+append deck ".control\nset num_threads=1\nsave v(vsrc) v(vout) v(xdut.p2) v(xdut.vrefa)\nop\nlet rest = v(xdut.vrefa)\nalterparam sum_rest = $&rest\nreset\nrun\n"
 append deck "set wr_singlescale\nset wr_vecnames\nwrdata [file join $dir tone.txt] v(vsrc) v(vout) v(xdut.p2)\n.endc\n.end\n"
 spice tone $deck
 if {[catch {
     set record [wave::read [file join $dir tone.txt]]
     lassign [tone::gains_db $record v(xdut.p2) $env(SIGNOFF_VDD) v(vsrc) v(vout) 20 {1}] tone_gain_db
+    set times [tone::sample_times $record v(xdut.p2) $env(SIGNOFF_VDD) 20]
+    set tone_hd3_db [model::harmonic_db [tone::samples $record v(vout) $times] 1 3]
 } message]} {fail $message}
 
 # MODEL
 set parameters [list NARROW $narrow TEMP_C $env(SIGNOFF_TEMP) SEED $seed CUNIT $cunit \
-    A0_DB $a0_db A0_LOW_DB $a0_low_db A0_HIGH_DB $a0_high_db GBW_HZ $gbw_hz \
+    A0_DB $a0_db A0_LOW_DB $a0_low_db A0_HIGH_DB $a0_high_db GBW_HZ $gbw_hz GBW2_HZ $gbw2_hz \
     SLEW_V_PER_S $slew_v_per_s NOISE_V_RTHZ $noise_v_rthz FLICKER_V2 $flicker_v2]
 foreach name {ci1 ca cb cd ci2 cc} {lappend parameters [string toupper $name] [dict get $caps $name]}
 if {[catch {
@@ -170,32 +214,47 @@ if {[catch {
     icarus::run tone_tb [concat $parameters NOISE 0 SETTLE 20 RECORD 20 BIN 1] [file join $dir window_model.txt]
     set record [wave::read [file join $dir window_model.txt]]
     set window_gain_db [model::gain_db [wave::column $record vin] [wave::column $record vout] 1]
-    icarus::sndr [concat $parameters NOISE 1] [file join $dir sndr_model.txt]
-    set record [wave::read [file join $dir sndr_model.txt]]
-    set sndr_db [model::sndr_db [wave::column $record vout] 163 [expr {16384 / 20}]]
+    set model_hd3_db [model::harmonic_db [wave::column $record vout] 1 3]
+    set sndr_seeds {}
+    foreach noise_seed $seeds {
+        icarus::sndr [dict replace $parameters NOISE 1 SEED $noise_seed] [file join $dir sndr_model_$noise_seed.txt]
+        set record [wave::read [file join $dir sndr_model_$noise_seed.txt]]
+        lappend sndr_seeds [model::sndr_db [wave::column $record vout] 163 [expr {16384 / 20}]]
+    }
+    set sndr_db [wave::lowest $sndr_seeds]
     icarus::sndr [concat $parameters NOISE 0] [file join $dir sdr_model.txt]
     set record [wave::read [file join $dir sdr_model.txt]]
     set sdr_db [model::sndr_db [wave::column $record vout] 163 [expr {16384 / 20}]]
 } message]} {fail $message}
 
 # FIGURES
-puts "Block runs on the $core core (bias and op-amp, with integrator 1's load): a0_db, a0_low_db, a0_high_db (output at VCM, 0.25 V below and above), gbw_mhz, slew_v_us, noise_nv_rthz, flicker_nv_rthz_1khz."
+puts "Block runs on the $core core (bias and op-amp, with integrator 1's load): a0_db, a0_low_db, a0_high_db (output at VCM, 0.25 V below and above), gbw_mhz, slew_v_us, noise_nv_rthz, flicker_nv_rthz_1khz, noise_nv_rthz_1khz, noise_nv_rthz_1mhz. With integrator 2's load: gbw2_mhz. Noise of VREFA against VREF from the same bias (estimate): ref_nv_rthz_1khz, ref_nv_rthz_1mhz."
+puts "noise_nv_rthz_1khz and noise_nv_rthz_1mhz are the op-amp's own input noise. noise_nv_rthz and flicker_nv_rthz_1khz, which the model takes, add the reference's in power."
 puts "Unit capacitor at this corner, counted units from the netlist: cunit_ff, units_*."
 puts "Whole filter with the $core core: tone_gain_fc_db, over the second tone period from rest. Model, fed by the figures above: gain_fc_db in steady state, window_gain_fc_db over the same window as the filter, sdr_db (noise off), sndr_db."
-puts "err_db compares window_gain_fc_db with tone_gain_fc_db."
-puts "The noise densities are estimates from .noise: the white floor is the power mean from fs to GBW, the flicker a 1/f fit from 1 kHz to fc. The model adds kT/C and this op-amp noise, seed $seed. Its only distortion is the op-amp's gain over the swing."
+puts "err_db compares window_gain_fc_db with tone_gain_fc_db. hd3_model_db and hd3_tone_db are the third harmonic of the same window, model and transistors."
+puts "sndr_db is the worst of sndr_db_seed1 to sndr_db_seed3, the model's noise drawn from seeds [join $seeds {, }]."
+puts "The noise densities are estimates from .noise: the white floor is the power mean from fs to GBW, the flicker a 1/f fit from 1 kHz to fc. The model adds kT/C and this op-amp noise. Its only distortion is the op-amp's gain over the swing."
 foreach name {ci1 ca cb cd ci2 cc} {puts [format "units_%s = %d" $name [dict get $caps $name]]}
 puts [format "cunit_ff = %.3f" $cunit_ff]
 puts [format "a0_db = %.3f" $a0_db]
 puts [format "a0_low_db = %.3f" $a0_low_db]
 puts [format "a0_high_db = %.3f" $a0_high_db]
 puts [format "gbw_mhz = %.3f" [expr {$gbw_hz / 1e6}]]
+puts [format "gbw2_mhz = %.3f" [expr {$gbw2_hz / 1e6}]]
 puts [format "slew_v_us = %.3f" [expr {$slew_v_per_s / 1e6}]]
 puts [format "noise_nv_rthz = %.3f" [expr {$noise_v_rthz * 1e9}]]
 puts [format "flicker_nv_rthz_1khz = %.3f" [expr {sqrt($flicker_v2 / 1e3) * 1e9}]]
+puts [format "noise_nv_rthz_1khz = %.3f" [expr {$noise_1khz * 1e9}]]
+puts [format "noise_nv_rthz_1mhz = %.3f" [expr {$noise_1mhz * 1e9}]]
+puts [format "ref_nv_rthz_1khz = %.3f" [expr {$reference_1khz * 1e9}]]
+puts [format "ref_nv_rthz_1mhz = %.3f" [expr {$reference_1mhz * 1e9}]]
 puts [format "gain_fc_db = %.4f" $model_gain_db]
 puts [format "window_gain_fc_db = %.4f" $window_gain_db]
 puts [format "tone_gain_fc_db = %.4f" $tone_gain_db]
 puts [format "err_db = %.4f" [model::err_db $window_gain_db $tone_gain_db]]
 puts [format "sdr_db = %.2f" $sdr_db]
+puts [format "hd3_model_db = %.2f" $model_hd3_db]
+puts [format "hd3_tone_db = %.2f" $tone_hd3_db]
+foreach noise_seed $seeds value $sndr_seeds {puts [format "sndr_db_seed%d = %.2f" $noise_seed $value]}
 puts [format "sndr_db = %.2f" $sndr_db]

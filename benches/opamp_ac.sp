@@ -22,7 +22,8 @@ Vcm cm 0 {vcm}
 * and its 1e9 s time constant keeps it out of the AC result.
 * The non-inverting input sits on VREFA of the bias block that feeds the op-amp.
 .subckt opamp_loop vdd ib cm ref cf=1p cin=0.1p cout=0.05p
-Xop vdd 0 ref inn out ib opamp
+Vsupply vdd vddop 0
+Xop vddop 0 ref inn out ib opamp
 Cfb out sum {cf}
 Cin sum 0 {cin}
 Cout out 0 {cout}
@@ -59,12 +60,51 @@ set num_threads=1
 op
 
 * OPERATING POINT
+* The supply current includes ib, which flows from vdd through the op-amp's diode.
 let null_vth = v(null_vt)
 foreach inst xint1 xhold1 xint2 xhold2
   let tail_vsd_{$inst} = v(vdd) - v({$inst}.xop.tail)
   let replica_vsd_{$inst} = v(vdd) - v({$inst}.xop.nullgate)
   let null_vov_{$inst} = v({$inst}.xop.nullgate) - v({$inst}.xop.first) - null_vth
-  print tail_vsd_{$inst} replica_vsd_{$inst} null_vov_{$inst}
+  let supply_ua_{$inst} = 1e6 * i(v.{$inst}.vsupply)
+  print tail_vsd_{$inst} replica_vsd_{$inst} null_vov_{$inst} supply_ua_{$inst}
+end
+
+* JUNCTION BIAS
+* Each entry is a junction's p side less its n side, from the wells as drawn: the bias row in
+* the vdd well, the pair in its own well on tail, the nulling nfet and its replica in p-wells on
+* first and replica over a deep n-well on vdd, every other nfet in the substrate.
+foreach inst xint1 xhold1 xint2 xhold2
+  let op_vdd = v(vdd)
+  let op_tail = v({$inst}.xop.tail)
+  let op_first = v({$inst}.xop.first)
+  let op_mirror = v({$inst}.xop.mirror)
+  let op_out = v({$inst}.out)
+  let op_nullgate = v({$inst}.xop.nullgate)
+  let op_replica = v({$inst}.xop.replica)
+  let op_comp = v({$inst}.xop.comp)
+  let junction = vector(14)
+  let junction[0] = op_tail - op_vdd
+  let junction[1] = op_out - op_vdd
+  let junction[2] = op_nullgate - op_vdd
+  let junction[3] = op_first - op_tail
+  let junction[4] = op_mirror - op_tail
+  let junction[5] = -op_tail
+  let junction[6] = -op_first
+  let junction[7] = -op_mirror
+  let junction[8] = -op_out
+  let junction[9] = -op_replica
+  let junction[10] = op_first - op_vdd
+  let junction[11] = op_replica - op_vdd
+  let junction[12] = op_first - op_comp
+  let junction[13] = op_replica - op_nullgate
+  let well_forward_{$inst} = vecmax(junction)
+  print well_forward_{$inst}
+end
+* ib, the diode's drain in the vdd well, is a net of the bench's top level.
+foreach net ib_a1 ib_a2 ib_b1 ib_b2
+  let well_forward_{$net} = v({$net}) - v(vdd)
+  print well_forward_{$net}
 end
 
 ac dec 40 1 1g

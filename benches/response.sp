@@ -11,10 +11,15 @@
 Vpass vpass 0 sin(0.6 0.1 {fslow})
 Vstop vsrc vpass sin(0 0.1 {16*fslow})
 
-.tran 1n {tstop}
+.option method=gear
+.tran {1/(250*fs)} {tstop}
 .control
 set num_threads=1
-save v(vsrc) v(vout) v(xdut.p2)
+save v(vsrc) v(vout) v(xdut.p2) v(xdut.vrefa)
+op
+let rest = v(xdut.vrefa)
+alterparam sum_rest = $&rest
+reset
 run
 set wr_singlescale
 set wr_vecnames

@@ -6,7 +6,10 @@
 .param vdd=1.8
 .param narrow=0
 .param direction=1
-.param fs={4e6/(1+3*narrow)}
+* clock_narrow picks the clock apart from the bias. It differs from narrow only between the two
+* steps of a mode change.
+.param clock_narrow={narrow}
+.param fs={4e6/(1+3*clock_narrow)}
 .param vcm=0.6
 .param step={0.4*direction}
 .param preroll=12
@@ -51,7 +54,7 @@ Xint2 vdd 0 v1 v2 vcm p1 p1b p2 p2b p1e p2e ib2 vref vrefa dulbq_int2
 Cload v2 0 1p
 
 .ic v(v1)={vcm-step} v(v2)=0.6
-.tran {0.25n*(1+3*narrow)} {tstop}
+.tran {1/(1000*fs)} {tstop}
 .control
 set num_threads=1
 save v(v1) v(p1) v(p1e) v(step_target)

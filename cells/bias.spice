@@ -82,21 +82,36 @@ XM42 ib2_leg4 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=
 * The diode lifts the gate by one VGS, and the follower takes it off again at the same
 * current density and the same source level, so body effect cancels.
 XM43 vref_g pgate vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=4 nf=8 ad=8.12 as=9.28 pd=66.32 ps=75.88  $ four copies of M3, about 10 uA
-XM44 vref_g vref_g vref_r vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ level shift
+XM44 vref_g vref_g vref_r vss sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 ad=5.8 as=7.25 pd=41.16 ps=51.45  $ level shift
 XR9 vref_r ref1 vss sky130_fd_pr__res_high_po W=1.41 L=23.15  $ five strips of the main resistor's unit, 0.27 V at 10 uA
 XR10 ref1 ref2 vss sky130_fd_pr__res_high_po W=1.41 L=23.15
 XR11 ref2 ref3 vss sky130_fd_pr__res_high_po W=1.41 L=23.15
 XR12 ref3 ref4 vss sky130_fd_pr__res_high_po W=1.41 L=23.15
 XR13 ref4 vss vss sky130_fd_pr__res_high_po W=1.41 L=23.15
 
+* GATE NODE
+* The diode's node carries the core's noise to VREF and VREFA alike, where it cancels in the
+* integrators. Its capacitor keeps a reset's kick, coupled through the legs' gates, small.
+XCgate1 vref_g vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 3.6 pF with XCgate2
+XCgate2 vref_g vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
 * VREF BUFFER
-* The follower sources any charge the resets take; the sink removes what they return.
-XM45 vdd vref_g vref vss sky130_fd_pr__nfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=13.05 pd=82.32 ps=96.22  $ 4x the diode, 40 uA wide
+* The follower sources any charge the resets take, and the sink removes what they return. Each
+* follower leg is a copy of the diode at its current, so VREF is the resistor's drop in both
+* modes. Narrow opens the drain switches of two legs, along with their sink legs. Two legs stay
+* on, because one leg recovers from a reset so slowly that the kick, coupled into vref_g through
+* the legs' gates, still moves VREFA at the end of a narrow phase.
+XM45 vdd vref_g vref vss sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 ad=5.8 as=7.25 pd=41.16 ps=51.45  $ copy of the diode, 10 uA
+XM54 vdd vref_g vref vss sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 ad=5.8 as=7.25 pd=41.16 ps=51.45
+XM55 vref_drain3 vref_g vref vss sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 ad=5.8 as=7.25 pd=41.16 ps=51.45
+XM56 vref_drain4 vref_g vref vss sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 ad=5.8 as=7.25 pd=41.16 ps=51.45
+XM58 vref_drain3 narrow vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long, for low leakage at ff, 85 C in narrow mode
+XM59 vref_drain4 narrow vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM46 vref vdd vref_leg1 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ always on, same drop as the others
-XM47 vref narrow_b vref_leg2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ off in narrow mode
-XM48 vref narrow_b vref_leg3 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM47 vref vdd vref_leg2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM48 vref narrow_b vref_leg3 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ off in narrow mode
 XM49 vref narrow_b vref_leg4 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM50 vref_leg1 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=32 L=8 nf=4 ad=4.64 as=5.8 pd=33.16 ps=41.45  $ 10 uA, four sink legs
+XM50 vref_leg1 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=32 L=8 nf=4 ad=4.64 as=5.8 pd=33.16 ps=41.45  $ 10 uA each
 XM51 vref_leg2 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=32 L=8 nf=4 ad=4.64 as=5.8 pd=33.16 ps=41.45
 XM52 vref_leg3 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=32 L=8 nf=4 ad=4.64 as=5.8 pd=33.16 ps=41.45
 XM53 vref_leg4 sink_gate vss vss sky130_fd_pr__nfet_01v8 W=32 L=8 nf=4 ad=4.64 as=5.8 pd=33.16 ps=41.45
@@ -106,13 +121,14 @@ XCref3 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCref4 vref vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * VREFA
-* A quiet copy of VREF for the op-amps' inputs: the resets' kicks reach it only as their
-* average over about a microsecond.
-XR14 vref refa1 vss sky130_fd_pr__res_high_po W=0.35 L=50  $ about 190 kohm in four strips
-XR15 refa1 refa2 vss sky130_fd_pr__res_high_po W=0.35 L=50
-XR16 refa2 refa3 vss sky130_fd_pr__res_high_po W=0.35 L=50
-XR17 refa3 vrefa vss sky130_fd_pr__res_high_po W=0.35 L=50
-XCrefa1 vrefa vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 3.6 pF, far above the pairs' gates
+* A replica of one follower leg on the same gate gives VREF's rest level without the resets'
+* kicks, whose average follows the signal.
+XM60 vdd vref_g vrefa vss sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 ad=5.8 as=7.25 pd=41.16 ps=51.45  $ copy of a leg, 10 uA in both modes
+XM61 vrefa vdd vrefa_leg vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same drop as the legs' switches
+XM62 vrefa_leg sink_gate vss vss sky130_fd_pr__nfet_01v8 W=32 L=8 nf=4 ad=4.64 as=5.8 pd=33.16 ps=41.45
+XCrefa1 vrefa vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 1.8 pF each
 XCrefa2 vrefa vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCrefa3 vrefa vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCrefa4 vrefa vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 .ends bias

@@ -23,6 +23,17 @@ namespace eval sheet {
         bias_drift      {Trimmed bias drift, -40 to 85 C}
         switch_stress   {Switch stress, any two terminals}
         switch_forward  {Switch junction forward bias}
+        clock_peak      {Highest clock output, share of VDD}
+        phase1_step     {VOUT step at the start of phase 1}
+        phase1_settle   {VOUT back within 1 mV in phase 1}
+        mode_change_slip  {Integrator error, narrow bias at 4 MHz (mode change out of order)}
+        mode_change_order {Integrator error, wide bias at 1 MHz (mode change in order)}
+        tail_headroom   {Op-amp tail source-drain voltage}
+        opamp_well_forward {Op-amp junction forward bias}
+        vref_phase_end  {VREF error at the end of a phase}
+        vref_recovery   {VREF back within 1 mV after a 0.7 pC reset}
+        vref_supply     {VREF move for a 20 mV supply step}
+        vrefa_supply    {VREFA move for a 20 mV supply step}
         model_agree     {Model against transistors, gain at fc}
         sndr            {SNDR, 0.5 Vpp near fc/5, DC to fc (estimate)}
         logic_bench     {Control register bench, failures}
@@ -32,7 +43,7 @@ namespace eval sheet {
 
     # Benches whose circuit is the bias and op-amps alone, and benches that hold the whole filter
     variable core_benches {opamp_ac offset startup trim}
-    variable filter_benches {tone response settle}
+    variable filter_benches {tone response settle mode_change vref}
     variable fixed_sources {model model logic {logic, Icarus} flow {logic, OpenROAD}}
     variable core_cells {bias opamp}
 
@@ -47,6 +58,11 @@ namespace eval sheet {
         slew_v_us  {Op-amp slew rate fed to the model}
         noise_nv_rthz        {Op-amp input white noise (.noise)}
         flicker_nv_rthz_1khz {Op-amp input flicker at 1 kHz (.noise)}
+        noise_nv_rthz_1khz   {Op-amp input noise density at 1 kHz (.noise)}
+        noise_nv_rthz_1mhz   {Op-amp input noise density at 1 MHz (.noise)}
+        gbw2_mhz     {Op-amp GBW with integrator 2's load, fed to the model}
+        hd3_model_db {Third harmonic at fc, model, same window as the transistors}
+        hd3_tone_db  {Third harmonic at fc, transistors}
     }
     variable model_required {err_db model_agree sndr_db sndr}
 }
@@ -682,11 +698,12 @@ proc sheet::document {runs options} {
         "reset is ignored. SCK runs at up to 10 MHz. CSB must fall at least 20 ns before the first" \
         "rising edge of SCK, and CSB must be high and SCK low before RSTB rises, because an unknown" \
         "CSB at the release of the reset leaves the register unknown until the next reset." ""
-    lappend text "The filter meets its rows at code 1000, where the bias is untrimmed. The start-up bench run" \
-        "with the code held at 1000 ends 38.3% above the bias target at ff, 85 C, 1.98 V and 29.1% below" \
-        "it at ss, -40 C, 1.62 V (extracted core, wide mode). Writing the code that the trim search picks" \
-        "brings the bias within 5% of its target (bias trim rows), and it must be written again after" \
-        "every reset." ""
+    lappend text "The filter meets its rows at code 1000, where the bias is untrimmed and lies as far from its" \
+        "target as the row of the bias error at code 1000 gives, and drifts over temperature as the drift" \
+        "row gives. Writing the code that the trim search picks brings the bias within 5% of its target" \
+        "(bias trim rows), and it must be written again after every reset." ""
+    lappend text "The control register's flow times the port with CSB rising at least 50 ns after the last" \
+        "rising edge of SCK and SDI held until 10 ns after SCK falls. A faster port is not timed." ""
     lappend text {| Bit | Field | Reset | Function |} {|---|---|---|---|}
     lappend text {| 4 (first) | NARROW | 0 | 1 selects the narrow mode |} \
         {| 3 to 0 | TRIM[3:0] | 1000 | bias trim code, bit 0 last |}
@@ -728,16 +745,16 @@ proc sheet::document {runs options} {
 
     lappend text "## Output timing" ""
     lappend text "VOUT is updated in phase 2 (CLK low) and is valid at the end of phase 2 only. At the start of" \
-        "phase 1 the loop capacitor connects to VOUT, which moves by up to 89 mV (114 mV at ss in the" \
-        "narrow mode) and settles within 25 ns. These figures come from the second design review, on the" \
-        "schematic of the first-cut circuit (finding R19), and no sign-off row measures them. The gains" \
-        "above are sampled at the end of phase 2." ""
+        "phase 1 the loop capacitor connects to VOUT, which moves and settles back as the rows of the VOUT" \
+        "step at the start of phase 1 give (tone bench, every corner and mode). The gains above are" \
+        "sampled at the end of phase 2." ""
 
     lappend text "## Changing the mode" ""
-    lappend text "The bias follows NARROW at once, while the clock comes from outside. The narrow bias at 4 MHz" \
-        "slews a 0.4 V step for about 64 ns and the output errs by about 20% until the clock drops. These" \
-        "figures come from the second design review, on the schematic of the first-cut circuit (finding" \
-        "R22). To avoid the error:" ""
+    lappend text "The bias follows NARROW at once, while the clock comes from outside. Between the two steps of" \
+        "a mode change the bias and the clock disagree. Out of order, the narrow bias runs at 4 MHz and" \
+        "the first integrator misses a 0.4 V step at the end of its phase by the share that the row of" \
+        "the narrow bias at 4 MHz gives. In order, the wide bias runs at 1 MHz, which the other mode-change" \
+        "row shows to be harmless (mode_change bench, the settle bench's circuit and step). So:" ""
     lappend text "- When narrowing, lower the clock to 1 MHz first, then set NARROW." \
         "- When widening, clear NARROW first, then raise the clock to 4 MHz." ""
 

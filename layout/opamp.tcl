@@ -85,9 +85,19 @@ proc opamp_gate_x {name i} {
     return [expr {$opamp_geo($name,cx) + ($i - ($opamp_geo($name,nf) - 1) / 2.0) * $opamp_geo($name,pitch)}]
 }
 
-proc opamp_track {name net} {
+# A net may have more than one track. Strips and rings reach all of them, and a trunk drops onto
+# all of them.
+proc opamp_tracks {name net} {
     global opamp_geo
-    return [expr {$opamp_geo($name,cy) + [dict get $opamp_geo($name,tracks) $net]}]
+    set ys {}
+    foreach offset [dict get $opamp_geo($name,tracks) $net] {
+        lappend ys [expr {$opamp_geo($name,cy) + $offset}]
+    }
+    return $ys
+}
+
+proc opamp_track {name net} {
+    return [lindex [opamp_tracks $name $net] 0]
 }
 
 # Buses and gate bars are drawn last, once every via on them is known.
@@ -106,9 +116,10 @@ proc opamp_strips {name nets} {
     set j 0
     foreach net $nets {
         set x [opamp_strip_x $name $j]
-        set y [opamp_track $name $net]
-        opamp_via1 $x $y 0.26 0.32
-        opamp_reach "$name $net" $y $x
+        foreach y [opamp_tracks $name $net] {
+            opamp_via1 $x $y 0.26 0.32
+            opamp_reach "$name $net $y" $y $x
+        }
         incr j
     }
 }
@@ -116,11 +127,12 @@ proc opamp_strips {name nets} {
 # guard ring sides onto a bus
 proc opamp_guard {name net} {
     global opamp_geo
-    set y [opamp_track $name $net]
-    foreach side {-1 1} {
-        set x [expr {$opamp_geo($name,cx) + $side * $opamp_geo($name,gx)}]
-        opamp_via1 $x $y 0.26 0.32
-        opamp_reach "$name $net" $y $x
+    foreach y [opamp_tracks $name $net] {
+        foreach side {-1 1} {
+            set x [expr {$opamp_geo($name,cx) + $side * $opamp_geo($name,gx)}]
+            opamp_via1 $x $y 0.26 0.32
+            opamp_reach "$name $net $y" $y $x
+        }
     }
 }
 
@@ -135,35 +147,64 @@ proc opamp_gates {name side net indices} {
     }
 }
 
-# dummy gate onto the supply bus
-proc opamp_dummy {name net i} {
+# dummy gate onto the bus of its net, from the pad on the side nearer that bus
+proc opamp_dummy {name side net i} {
     global opamp_geo
     set x [opamp_gate_x $name $i]
-    set y $opamp_geo($name,bottom)
+    set y $opamp_geo($name,$side)
     opamp_via1 $x $y [expr {$opamp_geo($name,l) - 0.04}] 0.26
     opamp_rect metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] [opamp_track $name $net]
 }
 
-# via2 from a bus or bar to a trunk
+# CROSS-COUPLED ROWS
+# A row is a dummy, a sequence of two-finger groups and a dummy. Each letter of the pattern is a
+# group of device A or B, which shares its drain strip between its two fingers, so every source
+# strip sits between two groups. Drains and sources reach their buses through the strips, the
+# gates of A reach the top bar and those of B the bottom bar, whatever the order of the groups.
+proc opamp_row {name pattern source drains gates dummy} {
+    lassign $drains drain_a drain_b
+    lassign $gates gate_a gate_b
+    lassign $dummy dummy_side dummy_net
+    set strips [list $dummy_net $source]
+    set fingers_a {}
+    set fingers_b {}
+    set finger 1
+    foreach group $pattern {
+        switch -- $group {
+            A {lappend strips $drain_a $source; lappend fingers_a $finger [expr {$finger + 1}]}
+            B {lappend strips $drain_b $source; lappend fingers_b $finger [expr {$finger + 1}]}
+            default {error "opamp_row: group '$group' is neither A nor B"}
+        }
+        incr finger 2
+    }
+    lappend strips $dummy_net
+    opamp_strips $name $strips
+    opamp_gates $name top $gate_a $fingers_a
+    opamp_gates $name bottom $gate_b $fingers_b
+    opamp_dummy $name $dummy_side $dummy_net 0
+    opamp_dummy $name $dummy_side $dummy_net $finger
+}
+
+# via2 from a bus or bar to a trunk, on every track of the net
 proc opamp_drop {name what x} {
     global opamp_geo
     if {[llength $what] == 2} {
         lassign $what side net
-        set y $opamp_geo($name,$side)
-        opamp_reach "$name $side $net" $y $x
+        set ys [list $opamp_geo($name,$side)]
+        opamp_reach "$name $side $net" [lindex $ys 0] $x
     } else {
-        set y [opamp_track $name $what]
-        opamp_reach "$name $what" $y $x
+        set ys [opamp_tracks $name $what]
+        foreach y $ys {opamp_reach "$name $what $y" $y $x}
     }
-    opamp_via2 $x $y
-    return $y
+    foreach y $ys {opamp_via2 $x $y}
+    return $ys
 }
 
 # metal3 trunk through buses and plain wire ends
 proc opamp_trunk {x drops {extra {}}} {
     set ys $extra
     foreach {name what} $drops {
-        lappend ys [opamp_drop $name $what $x]
+        lappend ys {*}[opamp_drop $name $what $x]
     }
     opamp_m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
@@ -226,8 +267,8 @@ proc draw_opamp {} {
     set row {vdd -2.2 ib 1.0 tail 1.0 nullgate 1.0 out 1.0}
     opamp_device XMPb pfet 6 0.6 3 0 0 $row
     opamp_device XMPr pfet 6 0.6 3 4.61 0 $row
-    opamp_device XMPt pfet 6 0.6 9 11.89 0 $row
-    opamp_device XMP7 pfet 6 0.6 30 31.185 0 $row
+    opamp_device XMPt pfet 6 0.6 18 15.895 0 $row
+    opamp_device XMP7 pfet 6 0.6 45 45.87 0 $row
     foreach {name drain} {XMPb ib XMPr nullgate XMPt tail XMP7 out} {
         set nets {}
         for {set j 0} {$j <= $opamp_geo($name,nf)} {incr j} {
@@ -239,164 +280,162 @@ proc draw_opamp {} {
         for {set i 0} {$i < $opamp_geo($name,nf)} {incr i} {lappend gates $i}
         opamp_gates $name top ib $gates
     }
-    opamp_reach "XMPb vdd" -2.2 [opamp_strip_x XMP7 30]
-    opamp_reach "XMPb vdd" -2.2 [expr {31.185 + $opamp_geo(XMP7,gx)}]
-    opamp_rect metal2 [opamp_gate_x XMPb 0] 3.12 [opamp_gate_x XMP7 29] 3.52
+    set right [expr {45.87 + $opamp_geo(XMP7,gx)}]
+    opamp_reach "XMPb vdd -2.2" -2.2 $right
+    opamp_rect metal2 [opamp_gate_x XMPb 0] 3.12 [opamp_gate_x XMP7 44] 3.52
 
     # INPUT PAIR
-    # Two rows under the tail source, XM1 (A) and XM2 (B) crossed as A A B B over B B A A,
-    # with a dummy finger at each end of each row.
-    set pair {tail 1.5 first 0.5 mirror -0.5 vdd -1.5}
-    opamp_device XMpair1 pfet 4 0.5 6 11.89 -7.46 $pair
-    opamp_device XMpair2 pfet 4 0.5 6 11.89 -13.92 $pair
-    opamp_strips XMpair1 {vdd tail first tail mirror tail vdd}
-    opamp_strips XMpair2 {vdd tail mirror tail first tail vdd}
-    foreach name {XMpair1 XMpair2} {
-        opamp_guard $name vdd
-        opamp_dummy $name vdd 0
-        opamp_dummy $name vdd 5
-    }
-    opamp_gates XMpair1 top inp {1 2}
-    opamp_gates XMpair1 top inn {3 4}
-    opamp_gates XMpair2 top inn {1 2}
-    opamp_gates XMpair2 bottom inp {3 4}
+    # Two rows under the tail source. Groups of XM1 (A) and XM2 (B) run A B B A A B over
+    # B A A B B A, so both devices share one centroid. Each row ends in a dummy with its strips
+    # and gate on tail. A tail track on either side of the drain tracks gives the inp bar (top)
+    # and the inn bar (bottom) the same neighbour.
+    set pair {tail {1.5 -1.5} first 0.5 mirror -0.5}
+    opamp_device XMpair1 pfet 4 0.5 14 15.895 -9.0 $pair
+    opamp_device XMpair2 pfet 4 0.5 14 15.895 -15.46 $pair
+    opamp_row XMpair1 {A B B A A B} tail {first mirror} {inp inn} {top tail}
+    opamp_row XMpair2 {B A A B B A} tail {first mirror} {inp inn} {top tail}
+    opamp_guard XMpair1 tail
+    opamp_guard XMpair2 tail
 
     # NMOS MIRROR
-    # XM3 (A, diode) and XM4 (B) crossed as A B over B A, with end dummies at vss.
+    # XM3 (A, diode) and XM4 (B) crossed as A B over B A. The end dummies' gates are on vss, so
+    # each dummy is a real device with one strip on the neighbouring finger's drain.
     set mirror {first 1.5 mirror 0.5 vss -1.5}
-    opamp_device XMmirror1 nfet 4 1 4 11.89 -21.0 $mirror
-    opamp_device XMmirror2 nfet 4 1 4 11.89 -27.37 $mirror
+    opamp_device XMmirror1 nfet 4 4 4 15.895 -22.8 $mirror
+    opamp_device XMmirror2 nfet 4 4 4 15.895 -29.17 $mirror
     opamp_strips XMmirror1 {vss mirror vss first vss}
     opamp_strips XMmirror2 {vss first vss mirror vss}
     foreach name {XMmirror1 XMmirror2} {
         opamp_guard $name vss
         opamp_gates $name top mirror {1 2}
-        opamp_dummy $name vss 0
-        opamp_dummy $name vss 3
+        opamp_dummy $name bottom vss 0
+        opamp_dummy $name bottom vss 3
     }
 
     # SECOND STAGE AND REPLICA
-    opamp_device XM6 nfet 10 0.6 12 1.775 -10.885 {out 3.5 vss -3.5}
+    opamp_device XM6 nfet 10 0.6 18 32.5 -12.5 {out 3.5 vss -3.5}
     set nets {}
-    for {set j 0} {$j <= 12} {incr j} {lappend nets [expr {$j % 2 ? "out" : "vss"}]}
+    for {set j 0} {$j <= 18} {incr j} {lappend nets [expr {$j % 2 ? "out" : "vss"}]}
     opamp_strips XM6 $nets
     opamp_guard XM6 vss
-    opamp_gates XM6 bottom first {0 1 2 3 4 5 6 7 8 9 10 11}
+    set gates {}
+    for {set i 0} {$i < 18} {incr i} {lappend gates $i}
+    opamp_gates XM6 bottom first $gates
 
-    opamp_device XM6r nfet 12 0.6 1 18.5 -13.0 {replica 2.0 vss -3.0}
+    opamp_device XM6r nfet 12 0.6 1 2.5 -12.0 {replica 2.0 vss -3.0}
     opamp_strips XM6r {vss replica}
     opamp_guard XM6r vss
     opamp_gates XM6r bottom replica {0}
 
     # NULLING DEVICE AND ITS REPLICA
-    opamp_device XMz nfet 6 0.5 2 24.0 -32.0 {comp 1.0 first -2.0}
-    opamp_strips XMz {first comp first}
+    opamp_device XMz nfet 6 0.5 4 32.5 -25.67 {comp 1.0 first -2.0}
+    opamp_strips XMz {first comp first comp first}
     opamp_guard XMz first
-    opamp_gates XMz bottom nullgate {0 1}
+    opamp_gates XMz bottom nullgate {0 1 2 3}
 
-    opamp_device XMzr nfet 3 0.5 1 35.9 -30.5 {replica 0.6 nullgate -0.6}
+    opamp_device XMzr nfet 3 0.5 1 1.5 -28.0 {replica 0.6 nullgate -0.6}
     opamp_strips XMzr {replica nullgate}
     opamp_guard XMzr replica
     opamp_gates XMzr bottom nullgate {0}
 
     # DEEP N-WELLS
     # One call for each device, so the nulling device's well stands on its own line.
-    opamp_isolate XMz
-    set ring [opamp_isolate XMzr]
+    set ring_z [opamp_isolate XMz]
+    set ring_zr [opamp_isolate XMzr]
 
     # MILLER CAPACITOR
-    # The out trunk meets the metal3 bottom plate at its top edge. The metal4 top plate is comp.
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 19 l 19]
-    getcell $cell child 0 0 parent [opamp_i 35.0] [opamp_i -14.5]
+    # The top plate's contact is a strip along the west edge (ccov +4), so metal4 covers about
+    # 4% of the plate. A full metal4 cover is extracted as metal4 over the metal3 bottom plate,
+    # which would add a coupling from comp to out beside the MIM device itself.
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 27 l 27 ccov +4]
+    getcell $cell child 0 0 parent [opamp_i 57.5] [opamp_i -20.0]
     identify XCc
 
-    # N-WELL
-    # One n-well covers the bias row and the pair, because the wells of neighbouring devices
-    # would otherwise sit closer than the n-well spacing.
-    opamp_rect nwell [expr {-$opamp_geo(XMPb,gx) - 0.265}] -4.095 [expr {31.185 + $opamp_geo(XMP7,gx) + 0.265}] 4.095
-    opamp_rect nwell [expr {11.89 - $opamp_geo(XMpair1,gx) - 0.265}] -17.015 [expr {11.89 + $opamp_geo(XMpair1,gx) + 0.265}] -4.095
+    # N-WELLS
+    # The bias row shares one n-well on vdd. The pair has its own on tail, 1.8 um below it, so
+    # no diffusion at vdd sits in a well that follows the tail.
+    opamp_rect nwell [expr {-$opamp_geo(XMPb,gx) - 0.265}] -4.095 [expr {$right + 0.265}] 4.095
+    set pairx [expr {$opamp_geo(XMpair1,gx) + 0.265}]
+    opamp_rect nwell [expr {15.895 - $pairx}] -18.555 [expr {15.895 + $pairx}] -5.905
 
     # RAILS
-    set left -4.3
-    set right 45.6
-    opamp_rect metal2 $left 4.8 $right 5.6
-    opamp_rect metal2 $left -39.4 $right -38.6
-    foreach x [list [opamp_strip_x XMPb 0] [opamp_strip_x XMP7 16] [opamp_strip_x XMP7 30]] {
+    set left -2.6
+    set edge 71.6
+    opamp_rect metal2 $left 4.8 $edge 5.6
+    opamp_rect metal2 $left -36.9 $edge -36.1
+    foreach x [list [opamp_strip_x XMPb 0] [opamp_strip_x XMP7 20] [opamp_strip_x XMP7 44]] {
         opamp_trunk $x {XMPb vdd} {5.2}
         opamp_via2 $x 5.2
     }
-    foreach {x drops} [list \
-        [opamp_strip_x XM6 0] {XM6 vss} \
-        14.26 {XMmirror1 vss XMmirror2 vss} \
-        [opamp_strip_x XM6r 0] {XM6r vss}] {
-        opamp_trunk $x $drops {-39.0}
-        opamp_via2 $x -39.0
-    }
+    opamp_trunk 24.48 {XM6 vss XMmirror1 vss XMmirror2 vss} {-36.5}
+    opamp_via2 24.48 -36.5
+    opamp_trunk [opamp_strip_x XM6 18] {XM6 vss} {-36.5}
+    opamp_via2 [opamp_strip_x XM6 18] -36.5
+    opamp_reach "XM6r vss [opamp_track XM6r vss]" [opamp_track XM6r vss] -1.0
+    opamp_trunk -1.0 {XM6r vss} {-36.5}
+    opamp_via2 -1.0 -36.5
 
-    # VDD TO THE PAIR AND THE WELL RINGS
-    opamp_trunk 14.26 {XMPb vdd XMpair1 vdd XMpair2 vdd}
-    opamp_trunk 22.0 {XMPb vdd} [list $ring]
-    opamp_via2 22.0 $ring
-    opamp_m2 $ring 22.0 35.9
+    # VDD TO THE WELL RINGS
+    opamp_trunk 32.5 {XMPb vdd} [list $ring_z]
+    opamp_via2 32.5 $ring_z
+    opamp_trunk 1.5 {XMPb vdd} [list $ring_zr]
+    opamp_via2 1.5 $ring_zr
 
-    # SIGNAL TRUNKS
+    # PAIR AND MIRROR TRUNKS
+    # From west to east: first, inp, tail, inn, mirror, one pitch apart, so inp and inn each run
+    # between tail and a drain trunk over the same length.
     opamp_trunk 0.89 {XMPb ib XMPb {top ib}}
-    opamp_trunk 11.89 {XMPt tail XMpair1 tail XMpair2 tail}
-    opamp_trunk 11.1 {XMpair1 {top inp} XMpair2 {bottom inp}}
-    opamp_trunk 12.68 {XMpair1 {top inn} XMpair2 {top inn}}
-    opamp_trunk 13.47 {XMpair1 mirror XMpair2 mirror XMmirror1 mirror XMmirror1 {top mirror} \
+    opamp_trunk 15.895 {XMPt tail XMpair1 tail XMpair2 tail} {-18.0}
+    opamp_trunk 15.105 {XMpair1 {top inp} XMpair2 {top inp}}
+    opamp_trunk 16.685 {XMpair1 {bottom inn} XMpair2 {bottom inn}}
+    opamp_trunk 14.315 {XMpair1 first XMpair2 first XMmirror1 first XMmirror2 first}
+    opamp_trunk 17.475 {XMpair1 mirror XMpair2 mirror XMmirror1 mirror XMmirror1 {top mirror} \
         XMmirror2 mirror XMmirror2 {top mirror}}
-    opamp_trunk 10.31 {XMpair1 first XMpair2 first XMmirror1 first XMmirror2 first XMz first} {-17.6}
 
-    # first to the second stage gate
-    opamp_via2 10.31 -17.6
-    opamp_m2 -17.6 7.5 10.31
-    opamp_via2 7.5 -17.6
-    opamp_trunk 7.5 {XM6 {bottom first}} {-17.6}
+    # first along the mirror's lower track to the nulling device and up to the second stage
+    set first_y [opamp_track XMmirror2 first]
+    opamp_m2 $first_y 14.315 [expr {32.5 - $opamp_geo(XMz,gx)}]
+    opamp_trunk 27.0 {XM6 {bottom first}} [list $first_y]
+    opamp_via2 27.0 $first_y
 
-    # out from the second stage drain
-    opamp_trunk 6.225 {XM6 out} {-4.6}
-    opamp_via2 6.225 -4.6
-    opamp_m2 -4.6 6.225 30.0
-    opamp_via2 30.0 -4.6
-    opamp_trunk 30.0 {XMP7 out} {-4.6 -5.6}
+    # out from both drains to the bottom plate
+    opamp_trunk [opamp_strip_x XM6 17] {XMP7 out XM6 out}
+    opamp_rect metal3 [opamp_strip_x XM6 17] -9.2 45.0 -8.8
 
-    # nullgate to both nulling gates
-    opamp_trunk 4.9 {XMPr nullgate} {-36.5}
-    opamp_via2 4.9 -36.5
-    opamp_m2 -36.5 4.9 36.6
-    opamp_trunk 24.0 {XMz {bottom nullgate}} {-36.5}
-    opamp_via2 24.0 -36.5
-    opamp_trunk 36.6 {XMzr nullgate XMzr {bottom nullgate}} {-36.5}
-    opamp_via2 36.6 -36.5
+    # nullgate from its source down to both nulling gates
+    opamp_trunk 5.5 {XMPr nullgate} {-33.0}
+    opamp_via2 5.5 -33.0
+    opamp_m2 -33.0 1.5 33.0
+    opamp_trunk 1.5 {XMzr nullgate XMzr {bottom nullgate}} {-33.0}
+    opamp_via2 1.5 -33.0
+    opamp_trunk 33.0 {XMz {bottom nullgate}} {-33.0}
+    opamp_via2 33.0 -33.0
 
     # replica to the replica source
-    opamp_trunk [opamp_strip_x XM6r 1] {XM6r replica XM6r {bottom replica}} {-25.75}
-    opamp_via2 [opamp_strip_x XM6r 1] -25.75
-    opamp_m2 -25.75 [opamp_strip_x XM6r 1] 35.2
-    opamp_trunk 35.2 {XMzr replica} {-25.75}
-    opamp_via2 35.2 -25.75
+    opamp_trunk [opamp_strip_x XM6r 1] {XM6r replica XM6r {bottom replica} XMzr replica}
 
-    # comp to the top plate
-    opamp_trunk 26.2 {XMz comp} {-29.8}
-    opamp_via3 26.2 -29.8
-    opamp_rect metal4 26.0 -30.0 26.4 -23.4
+    # comp to the top plate through a narrow metal4 strap
+    opamp_reach "XMz comp [opamp_track XMz comp]" [opamp_track XMz comp] 41.5
+    opamp_via2 41.5 [opamp_track XMz comp]
+    opamp_m3 41.5 [opamp_track XMz comp] -23.0
+    opamp_via3 41.5 -23.0
+    opamp_rect metal4 41.3 -23.2 45.0 -22.8
 
     opamp_buses
 
     # PORTS AND PROBED NETS
     opamp_label vdd metal2 0.0 5.2 1
-    opamp_label vss metal2 0.0 -39.0 2
-    opamp_label inp metal3 11.1 -10.0 3
-    opamp_label inn metal3 12.68 -9.0 4
-    opamp_label out metal3 30.0 -3.5 5
+    opamp_label vss metal2 0.0 -36.5 2
+    opamp_label inp metal3 15.105 -10.0 3
+    opamp_label inn metal3 16.685 -14.0 4
+    opamp_label out metal3 [opamp_strip_x XM6 17] -4.0 5
     opamp_label ib metal3 0.89 2.2 6
-    opamp_label tail metal3 11.89 -2.8
-    opamp_label first metal3 10.31 -16.5
-    opamp_label mirror metal3 13.47 -17.0
-    opamp_label nullgate metal3 4.9 -20.0
+    opamp_label tail metal3 15.895 -3.5
+    opamp_label first metal3 14.315 -19.0
+    opamp_label mirror metal3 17.475 -19.0
+    opamp_label nullgate metal3 5.5 -20.0
     opamp_label replica metal3 [opamp_strip_x XM6r 1] -22.0
-    opamp_label comp metal4 26.2 -27.0
+    opamp_label comp metal4 43.0 -23.0
 
     select top cell
 }

@@ -198,6 +198,38 @@ proc model::gain_db {input output k} {
     return [expr {20.0 * log10([lindex [tone::bin $output $k] 0] / $reference)}]
 }
 
+# Harmonic h of the tone in bin k, against the tone, in dB.
+proc model::harmonic_db {samples k h} {
+    set tone [lindex [tone::bin $samples $k] 0]
+    if {$tone <= 1e-9} {error "model: no tone in bin $k"}
+    set harmonic [lindex [tone::bin $samples [expr {$h * $k}]] 0]
+    if {$harmonic <= 0.0} {return -400.0}
+    return [expr {20.0 * log10($harmonic / $tone)}]
+}
+
+# Two noise densities on one frequency grid, added in power.
+proc model::power_sum {first second} {
+    if {[llength $first] != [llength $second]} {
+        error "model: noise densities of [llength $first] and [llength $second] points do not share a grid"
+    }
+    lmap a $first b $second {expr {sqrt($a * $a + $b * $b)}}
+}
+
+# Density at frequency f, interpolated in log frequency between the nearest points.
+proc model::density_at {frequencies densities f} {
+    set previous_f ""
+    foreach f1 $frequencies d1 $densities {
+        if {$previous_f ne "" && $previous_f <= $f && $f1 >= $f} {
+            if {$f1 == $previous_f} {return $d1}
+            set share [expr {log($f / $previous_f) / log($f1 / $previous_f)}]
+            return [expr {$previous_d + $share * ($d1 - $previous_d)}]
+        }
+        set previous_f $f1
+        set previous_d $d1
+    }
+    error "model: no noise density at $f Hz"
+}
+
 # Signal against noise and distortion in bins 1 to top, over a record of whole tone periods.
 # The record's length must be a power of two, so that the transform is an FFT.
 proc model::sndr_db {samples k top} {

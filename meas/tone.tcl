@@ -65,3 +65,64 @@ proc tone::gains_db {data clock vdd source out count bins} {
     }
     return $result
 }
+
+# OUTPUT AT THE START OF PHASE 1
+# VOUT is held through phase 1, but cb's plate joins it when phase 1 starts. For every whole
+# phase 1 after from: the step is the largest excursion from the value 1 ns before the phase
+# starts, and the settling time runs from the phase's start until VOUT stays within band of its
+# value 1 ns before the phase ends. Returns {step_v settle_s}, each the worst over the phases.
+proc tone::phase1_step {data out clock vdd from {band 1e-3}} {
+    set times [wave::column $data time]
+    set values [wave::column $data $out]
+    set level [expr {$vdd / 2.0}]
+    set starts [wave::crossings $times [wave::column $data $clock] $level rise]
+    set ends [wave::crossings $times [wave::column $data $clock] $level fall]
+    set steps {}
+    set settles {}
+    foreach start $starts {
+        if {$start < $from + 1e-9} continue
+        set end ""
+        foreach t $ends {
+            if {$t > $start} {set end $t; break}
+        }
+        if {$end eq ""} break
+        set held [wave::value_at $times $values [expr {$start - 1e-9}]]
+        set final [wave::value_at $times $values [expr {$end - 1e-9}]]
+        set step 0.0
+        set last $start
+        set previous_t $start
+        set previous_error 0.0
+        foreach t $times v $values {
+            if {$t < $start} continue
+            if {$t > $end - 1e-9} break
+            if {abs($v - $held) > abs($step)} {set step [expr {$v - $held}]}
+            set error_now [expr {abs($v - $final)}]
+            if {$error_now > $band} {
+                set last $t
+            } elseif {$previous_error > $band} {
+                set last [expr {$previous_t + ($previous_error - $band) * ($t - $previous_t) / ($previous_error - $error_now)}]
+            }
+            set previous_t $t
+            set previous_error $error_now
+        }
+        lappend steps $step
+        lappend settles [expr {$last - $start}]
+    }
+    if {![llength $steps]} {error "tone: no whole phase 1 in the record after $from s"}
+    return [list [wave::largest_magnitude $steps] [wave::highest $settles]]
+}
+
+# Highest value of any of the named vectors after from.
+proc tone::peak {data names from} {
+    set times [wave::column $data time]
+    set peaks {}
+    foreach name $names {
+        set values {}
+        foreach t $times v [wave::column $data $name] {
+            if {$t >= $from} {lappend values $v}
+        }
+        if {![llength $values]} {error "tone: no samples of $name after $from s"}
+        lappend peaks [wave::highest $values]
+    }
+    return [wave::highest $peaks]
+}

@@ -54,3 +54,12 @@ foreach {instance cell vectors} $switches {
 }
 puts [format "stress_v = %.4f" [wave::highest $terminal]]
 puts [format "forward_v = %.4f" [wave::highest $forward]]
+
+# CLOCKS AND THE PHASE-1 STEP
+set clocks {v(xdut.p1) v(xdut.p1b) v(xdut.p1e) v(xdut.p1eb) v(xdut.p2) v(xdut.p2b) v(xdut.p2e) v(xdut.p2eb)}
+set peak [tone::peak $record $clocks $from]
+puts [format "clock_peak_v = %.4f" $peak]
+puts [format "clock_peak_pct = %.3f" [expr {100.0 * $peak / $env(SIGNOFF_VDD)}]]
+lassign [tone::phase1_step $record v(vout) v(xdut.p1) $env(SIGNOFF_VDD) $from] step settle
+puts [format "phase1_step_mv = %.2f" [expr {1e3 * abs($step)}]]
+puts [format "phase1_settle_ns = %.2f" [expr {1e9 * $settle}]]

@@ -18,6 +18,7 @@ module dulbq_model #(
     parameter real A0_LOW_DB = A0_DB,    // output 0.25 V below VCM
     parameter real A0_HIGH_DB = A0_DB,   // output 0.25 V above VCM
     parameter real GBW_HZ = 40e6,        // loaded, at code 1000 in mode REF_NARROW
+    parameter real GBW2_HZ = GBW_HZ,     // integrator 2's op-amp with its own load, likewise
     parameter real SLEW_V_PER_S = 25e6,  // at code 1000 in mode REF_NARROW
     parameter real NOISE_V_RTHZ = 25e-9, // op-amp input-referred thermal noise, estimated by .noise
     parameter real FLICKER_V2 = 0.0,     // op-amp input flicker density times f, V^2, from .noise
@@ -47,10 +48,12 @@ module dulbq_model #(
 
     real ibias_a;
     real gbw_hz;
+    real gbw2_hz;
     real slew_v_per_s;
 
     assign ibias_a = bias_law(narrow, trim);
     assign gbw_hz = GBW_HZ * ibias_a / bias_law(REF_NARROW[0], 4'b1000);
+    assign gbw2_hz = GBW2_HZ * ibias_a / bias_law(REF_NARROW[0], 4'b1000);
     assign slew_v_per_s = SLEW_V_PER_S * ibias_a / bias_law(REF_NARROW[0], 4'b1000);
 
     // CAPACITORS AND FEEDBACK FACTORS
@@ -132,16 +135,17 @@ module dulbq_model #(
     endtask
 
     // Op-amp thermal noise at the output, sampled at the end of a phase with feedback factor beta.
-    function real opamp_noise(input real beta);
+    function real opamp_noise(input real beta, input real gbw);
         if (NOISE == 0) return 0.0;
-        return NOISE_V_RTHZ * $sqrt(PI * gbw_hz / (2.0 * beta)) * gaussian();
+        return NOISE_V_RTHZ * $sqrt(PI * gbw / (2.0 * beta)) * gaussian();
     endfunction
 
     // SETTLING
     // Slews while the step exceeds slew times tau, then settles with the single pole of beta GBW.
-    function automatic real settle(input real start, input real target, input real beta, input real t);
+    function automatic real settle(input real start, input real target, input real beta, input real gbw,
+                                   input real t);
         real tau, step, size, direction, linear, t_slew;
-        tau = 1.0 / (2.0 * PI * beta * gbw_hz);
+        tau = 1.0 / (2.0 * PI * beta * gbw);
         step = target - start;
         size = step < 0.0 ? -step : step;
         direction = step < 0.0 ? -1.0 : 1.0;
@@ -186,11 +190,11 @@ module dulbq_model #(
         last_rise = $realtime;
 
         u = vin - vcm;
-        seen_out = y2 + opamp_noise(beta2_hold);
+        seen_out = y2 + opamp_noise(beta2_hold, gbw2_hz);
         q_noise = ktc_charge(ca) + ktc_charge(cb) + ktc_charge(cd);
         target = balance(held_charge(ci1, y1) + ca * u - cb * seen_out + q_noise + (ca + cb + cd) * e1,
                          ci1 + cd, ci1 + cd + ca + cb + CPAR);
-        v_end = (phase_s > 0.0 ? settle(y1, target, beta1, phase_s) : target) + opamp_noise(beta1);
+        v_end = (phase_s > 0.0 ? settle(y1, target, beta1, gbw_hz, phase_s) : target) + opamp_noise(beta1, gbw_hz);
         v1 = v_end;
         y1 = target + (1.0 - beta1) * (v_end - target);
     end
@@ -199,7 +203,7 @@ module dulbq_model #(
         real target, q_noise, v_end;
         q_noise = ktc_charge(cc);
         target = balance(held_charge(ci2, y2) + cc * v1 + q_noise + cc * e2, ci2, ci2 + cc + CPAR);
-        v_end = (phase_s > 0.0 ? settle(y2, target, beta2, phase_s) : target) + opamp_noise(beta2);
+        v_end = (phase_s > 0.0 ? settle(y2, target, beta2, gbw2_hz, phase_s) : target) + opamp_noise(beta2, gbw2_hz);
         y2 = target + (1.0 - beta2) * (v_end - target);
         vout = vcm + v_end;
     end

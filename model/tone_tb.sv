@@ -21,6 +21,7 @@ module tone_tb;
     parameter real A0_LOW_DB = A0_DB;
     parameter real A0_HIGH_DB = A0_DB;
     parameter real GBW_HZ = 40e6;
+    parameter real GBW2_HZ = GBW_HZ;
     parameter real SLEW_V_PER_S = 25e6;
     parameter real NOISE_V_RTHZ = 25e-9;
     parameter real FLICKER_V2 = 0.0;
@@ -38,7 +39,7 @@ module tone_tb;
 
     dulbq_model #(
         .CI1(CI1), .CA(CA), .CB(CB), .CD(CD), .CI2(CI2), .CC(CC), .CUNIT(CUNIT), .CPAR(CPAR),
-        .A0_DB(A0_DB), .A0_LOW_DB(A0_LOW_DB), .A0_HIGH_DB(A0_HIGH_DB), .GBW_HZ(GBW_HZ),
+        .A0_DB(A0_DB), .A0_LOW_DB(A0_LOW_DB), .A0_HIGH_DB(A0_HIGH_DB), .GBW_HZ(GBW_HZ), .GBW2_HZ(GBW2_HZ),
         .SLEW_V_PER_S(SLEW_V_PER_S), .NOISE_V_RTHZ(NOISE_V_RTHZ), .FLICKER_V2(FLICKER_V2),
         .REF_NARROW(NARROW), .TEMP_C(TEMP_C), .NOISE(NOISE), .SEED(SEED)
     ) dut (

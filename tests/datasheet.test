@@ -72,6 +72,8 @@ test sheet-config-3 {a limit that is no number fails} -setup {
     write_text $path "\[\[spec\]\]\nname = \"gain\"\nfigure = \"tone.gain_db\"\nmin = -3,4\n"
 } -body {
     sheet::config_rows $path
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] cfg]
 } -returnCodes error -match glob -result {*line 4, min reads '-3,4', not a number}
 
 # PICKS
@@ -198,6 +200,14 @@ test sheet-source-7 {a cell netlist without the bias fails} -setup {
 test sheet-source-8 {an unknown bench fails} -body {
     sheet::bench_source [file join $sheet_cases runs filter] noise
 } -returnCodes error -result {datasheet: no source is known for the bench noise}
+
+# make sim and make trim name the source from their own run folders, through the reader above.
+test sheet-source-9 {make sim and make trim read their source from the run} -body {
+    set recipes [exec make -s -n -C $root sim trim CORNER=tt MODE=fast]
+    list [regexp {doc/datasheet.tcl source build/signoff/dulbq.sim.tone tone} $recipes] \
+        [regexp {doc/datasheet.tcl source build/signoff/dulbq.sim.trim trim} $recipes] \
+        [regexp {schematic} $recipes]
+} -result {1 1 0}
 
 # WHOLE DATASHEET
 test sheet-write-1 {known values give known rows and sources} -body {
@@ -406,4 +416,6 @@ test sheet-sweep-5 {a falling frequency fails} -setup {
     sheet::check_sweep $path 1
 } -returnCodes error -match glob -result {*not in rising frequency*}
 
+# The written datasheets are not registered with tcltest, so they are removed here.
+file delete -force [file join [temporaryDirectory] datasheet.md]
 cleanupTests

@@ -169,6 +169,142 @@ test settle-4 {a falling 0.4 V step settles in the same 70.3 ns} -setup {
     format %.1f [expr {1e9 * [lindex [settle::measure [wave::read $path] v(v1) v(p1) v(p1e) 1.8 -0.4] 0]}]
 } -output "step_v = -0.4000\n" -result 70.3
 
+# PHASE-1 STEP AND CLOCK PEAK
+# Phase 1 is high in the second half of each 250 ns period and crosses mid-supply on the sample
+# at 124.5 ns. There VOUT jumps by the period's kick and decays with a 5 ns time constant, so it
+# settles to 1 mV of a 50 mV kick in 5 ns * ln(50) = 19.56 ns.
+proc phase1_record {path kicks} {
+    set rows {}
+    set k 0
+    foreach kick $kicks {
+        set start [expr {$k * 250e-9}]
+        for {set i 0} {$i < 500} {incr i} {
+            set t [expr {$start + $i * 0.5e-9}]
+            set p1 [expr {$i >= 250 && $i < 498 ? 1.8 : ($i == 249 ? 0.9 : 0.0)}]
+            set out 0.6
+            if {$i >= 249} {set out [expr {0.6 + $kick * exp(-($t - $start - 124.5e-9) / 5e-9)}]}
+            lappend rows [list $t $out $p1 [expr {1.8 - $p1}]]
+        }
+        incr k
+    }
+    write_wave $path {time v(vout) v(p1) v(p2)} $rows
+}
+
+test phase1-1 {a 50 mV kick with 5 ns time constant settles to 1 mV in 19.6 ns} -setup {
+    set path [makeFile {} phase1_one.txt]
+    phase1_record $path {0.05 0.05}
+} -body {
+    lassign [tone::phase1_step [wave::read $path] v(vout) v(p1) 1.8 0] step settle
+    format "%.1f %.1f" [expr {1e3 * $step}] [expr {1e9 * $settle}]
+} -result {50.0 19.6}
+
+test phase1-2 {the larger kick is kept with its sign, both orders} -setup {
+    set first [makeFile {} phase1_up.txt]
+    set second [makeFile {} phase1_down.txt]
+    phase1_record $first {0.02 -0.08}
+    phase1_record $second {-0.08 0.02}
+} -body {
+    lmap path [list $first $second] {
+        lassign [tone::phase1_step [wave::read $path] v(vout) v(p1) 1.8 0] step settle
+        format "%.1f %.1f" [expr {1e3 * $step}] [expr {1e9 * $settle}]
+    }
+} -result {{-80.0 21.9} {-80.0 21.9}}
+
+test phase1-3 {phases before the record window are left out} -setup {
+    set path [makeFile {} phase1_window.txt]
+    phase1_record $path {0.3 0.01 0.01}
+} -body {
+    lassign [tone::phase1_step [wave::read $path] v(vout) v(p1) 1.8 250e-9] step
+    format %.1f [expr {1e3 * $step}]
+} -result 10.0
+
+test phase1-4 {a record with no phase 1 after the window fails} -setup {
+    set path [makeFile {} phase1_none.txt]
+    phase1_record $path {0.05}
+} -body {
+    tone::phase1_step [wave::read $path] v(vout) v(p1) 1.8 300e-9
+} -returnCodes error -match glob -result {*no whole phase 1*}
+
+test phase1-5 {a missing clock vector fails} -setup {
+    set path [makeFile {} phase1_noclock.txt]
+    phase1_record $path {0.05}
+} -body {
+    tone::phase1_step [wave::read $path] v(vout) v(xdut.p1) 1.8 0
+} -returnCodes error -match glob -result {*xdut.p1*}
+
+test peak-1 {highest of several vectors after the window, both orders} -setup {
+    set path [makeFile {} peak.txt]
+    write_wave $path {time v(a) v(b)} {{0 2.5 0} {1e-9 1.79 1.81} {2e-9 1.8 1.7}}
+} -body {
+    list [tone::peak [wave::read $path] {v(a) v(b)} 1e-9] [tone::peak [wave::read $path] {v(b) v(a)} 1e-9] \
+        [tone::peak [wave::read $path] {v(b) v(a)} 0]
+} -result {1.81 1.81 2.5}
+
+test peak-2 {a window past the record fails} -setup {
+    set path [makeFile {} peak_late.txt]
+    write_wave $path {time v(a)} {{0 1.0} {1e-9 1.1}}
+} -body {
+    tone::peak [wave::read $path] {v(a)} 5e-9
+} -returnCodes error -match glob -result {*no samples of v(a)*}
+
+# ERROR AT THE END OF AN ORDINARY PHASE
+# An ordinary phase 1 from 100 ns, whose early phase falls at 210 ns, then a held phase from
+# 350 ns to 1340 ns. The output starts at 0.2 V on the held phase's rise, which crosses
+# mid-supply on a sample, and moves by step with time constant tau. At 350 + 110 - 1 ns it is
+# exp(-109 / tau) short of its final value.
+proc held_record {path step tau {first 1}} {
+    set out [open $path w]
+    puts $out "time v(v1) v(p1) v(p1e)"
+    for {set i 0} {$i <= 3000} {incr i} {
+        set t [expr {$i * 0.5e-9}]
+        set p1 0.0
+        set p1e 0.0
+        if {$first && $t > 100e-9 && $t < 212e-9} {set p1 1.8}
+        if {$first && $t > 100.5e-9 && $t < 210e-9} {set p1e 1.8}
+        if {$t > 350e-9 && $t < 1345e-9} {set p1 1.8}
+        if {$i == 700} {set p1 0.9}
+        if {$t > 351e-9 && $t < 1340e-9} {set p1e 1.8}
+        set v [expr {$t < 350e-9 ? 0.2 : 0.2 + $step * (1 - exp(-($t - 350e-9) / $tau))}]
+        puts $out [format "%.4e %.9f %.2f %.2f" $t $v $p1 $p1e]
+    }
+    close $out
+}
+
+test mode-1 {a 50 ns time constant leaves 11.30% at the end of a 110 ns phase} -setup {
+    set path [makeFile {} held_slow.txt]
+    held_record $path 0.4 50e-9
+} -body {
+    format %.2f [expr {100 * [settle::phase_error [wave::read $path] v(v1) v(p1) v(p1e) 1.8 0.4]}]
+} -result 11.30
+
+test mode-2 {a falling step reads the same error} -setup {
+    set path [makeFile {} held_falling.txt]
+    held_record $path -0.4 50e-9
+} -body {
+    format %.2f [expr {100 * [settle::phase_error [wave::read $path] v(v1) v(p1) v(p1e) 1.8 -0.4]}]
+} -result 11.30
+
+test mode-3 {a 25 ns time constant leaves 1.28%} -setup {
+    set path [makeFile {} held_fast.txt]
+    held_record $path 0.4 25e-9
+} -body {
+    format %.2f [expr {100 * [settle::phase_error [wave::read $path] v(v1) v(p1) v(p1e) 1.8 0.4]}]
+} -result 1.28
+
+test mode-4 {an output that moves against the step fails} -setup {
+    set path [makeFile {} held_wrong.txt]
+    held_record $path -0.4 25e-9
+} -body {
+    settle::phase_error [wave::read $path] v(v1) v(p1) v(p1e) 1.8 0.4
+} -returnCodes error -match glob -result {*moved the output -0.4000 V against a 0.4000 V step}
+
+test mode-5 {a record without an ordinary phase fails} -setup {
+    set path [makeFile {} held_alone.txt]
+    held_record $path 0.4 25e-9 0
+} -body {
+    settle::phase_error [wave::read $path] v(v1) v(p1) v(p1e) 1.8 0.4
+} -returnCodes error -match glob -result {*no ordinary phase*}
+
 # TRIM SEARCH
 # Synthetic ladder: R = 1 + step * code, I = 1/R^2 (falling) or the mirror image (rising).
 # The target lies 0.9 of a step above code 5, so the nearest code is 6; a plain successive
@@ -210,7 +346,7 @@ proc run_opamp_post {loads {extra ""}} {
     return [exec tclsh [file join $::root meas opamp_post.tcl]]
 }
 
-set opamp_worst "dc_gain_db = 74.100\ngbw_mhz = 42.000\npm_deg = 78.500\ntail_vsd_v = 0.6000\nreplica_vsd_v = 0.5200\nnull_vov_v = -0.0200"
+set opamp_worst "dc_gain_db = 74.100\ngbw_mhz = 42.000\npm_deg = 78.500\ntail_vsd_v = 0.6000\nreplica_vsd_v = 0.5200\nnull_vov_v = -0.0200\nwell_forward_v = 0.0000\nsupply_ua = 229.60"
 
 test opamp-post-1 {worst of the four loads, one order} -body {
     run_opamp_post {xint1 xhold1 xint2 xhold2}

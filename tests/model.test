@@ -228,6 +228,39 @@ test model-sndr-3 {a record that is no power of two is refused} -body {
     model::sndr_db [sine 1000 10 0.25] 10 50
 } -returnCodes error -match glob -result {*not a power of two*}
 
+test model-hd3-1 {a third harmonic 60 dB under the tone, either phase} -body {
+    set samples [add [sine 20 1 0.25 0.6] [sine 20 3 0.25e-3 0.0 1.0]]
+    list [format %.3f [model::harmonic_db $samples 1 3]] \
+        [format %.3f [model::harmonic_db [add [sine 20 1 -0.25 0.6] [sine 20 3 -0.25e-3]] 1 3]]
+} -result {-60.000 -60.000}
+
+test model-hd3-2 {the second harmonic is not read as the third} -body {
+    expr {[model::harmonic_db [add [sine 20 1 0.25] [sine 20 2 0.025]] 1 3] < -200}
+} -result 1
+
+test model-hd3-3 {a record with no tone fails} -body {
+    model::harmonic_db [lrepeat 20 0.6] 1 3
+} -returnCodes error -match glob -result {*no tone in bin 1*}
+
+test model-density-1 {a 1/f density is read between points in log frequency} -body {
+    set frequencies {1e3 1e4 1e5 1e6}
+    set densities {4 3 2 1}
+    list [model::density_at $frequencies $densities 1e3] [format %.3f [model::density_at $frequencies $densities 3.16227766e5]] \
+        [model::density_at $frequencies $densities 1e6]
+} -result {4.0 1.500 1.0}
+
+test model-density-2 {a frequency outside the run fails} -body {
+    model::density_at {1e3 1e4} {2 1} 1e6
+} -returnCodes error -match glob -result {*no noise density at 1e6 Hz}
+
+test model-density-3 {densities add in power, point by point} -body {
+    model::power_sum {3 0.6} {4 0.8}
+} -result {5.0 1.0}
+
+test model-density-4 {densities on different grids fail} -body {
+    model::power_sum {3 4} {4}
+} -returnCodes error -match glob -result {*do not share a grid}
+
 test model-err-1 {the difference is the same in both orders} -body {
     list [format %.4f [model::err_db -3.0321 -3.0413]] [format %.4f [model::err_db -3.0413 -3.0321]]
 } -result {0.0092 0.0092}
@@ -353,6 +386,13 @@ endmodule
     exec iverilog -g2012 -Wall -s law_tb -o $image $bench [file join $root model dulbq_model.sv]
     lrange [split [exec vvp -n $image] \n] 0 2
 } -result {{1e-05 4e+07 2.5e+07 4e+07} {2.5e-06 1e+07 6.25e+06 1e+07} {3.809e-06 1.524e+07 9.523e+06 1.524e+07}}
+
+test model-icarus-7 {integrator 2's GBW acts on its own} -body {
+    set ideal [model_gain_db {A0_DB 200 GBW_HZ 1e12 SLEW_V_PER_S 1e12}]
+    set slow_second [model_gain_db {A0_DB 200 GBW_HZ 1e12 GBW2_HZ 4e6 SLEW_V_PER_S 1e12}]
+    set slow_both [model_gain_db {A0_DB 200 GBW_HZ 4e6 GBW2_HZ 4e6 SLEW_V_PER_S 1e12}]
+    list [expr {abs($slow_second - $ideal) > 0.01}] [expr {abs($slow_both - $slow_second) > 0.01}]
+} -result {1 1}
 
 # BENCH
 # ngspice is replaced by a script that prints a chosen op-amp log, so the bench meets a

@@ -27,6 +27,8 @@ proc write_opamp_log {path loads {extra ""}} {
         tail_vsd_ {0.61 0.60 0.62 0.63}
         replica_vsd_ {0.53 0.55 0.52 0.54}
         null_vov_ {0.007 -0.02 0.01 0.0}
+        well_forward_ {-0.0001 0.0 -0.2 -0.35}
+        supply_ua_ {229.5 229.46 229.6 229.52}
     }
     set out [open $path w]
     puts $out "Circuit: opamp loop gain at the four integrator loads\n"
@@ -35,6 +37,7 @@ proc write_opamp_log {path loads {extra ""}} {
             if {$load ne ""} {puts $out [format "%s%s = %e" $prefix $load $number]}
         }
     }
+    foreach net {ib_a1 ib_a2 ib_b1 ib_b2} {puts $out [format "well_forward_%s = %e" $net -1.0]}
     puts -nonewline $out $extra
     close $out
 }
