@@ -1,7 +1,8 @@
 # DEVICES BY ROW
 # Row 0 holds the start-up diodes, the resistor group and its trim switches, rows 1 and 2
-# the other nfets and row 3 the pfets. A transistor is {name type W L nf source drain gate}
-# and a resistor {name res L top bottom}. A transistor pin is {net direction}, where up and
+# the other nfets and row 3 the pfets. Rows 4 to 7 hold the VREF generator, its buffer and
+# the VREFA leg. A transistor is {name type W L nf source drain gate} and a resistor
+# {name res L top bottom}, 1.41 um wide. A transistor pin is {net direction}, where up and
 # down name the channel that it joins.
 set bias_rows {
     {n {
@@ -64,9 +65,51 @@ set bias_rows {
         {XM4 pfet 16 4 2 {vdd up} {ngate down} {pgate down}}
         {XM25 pfet 16 4 2 {vdd up} {sink_gate down} {pgate down}}
     }}
+    {n {
+        {XM50 nfet 32 8 4 {vss down} {vref_leg1 up} {sink_gate up}}
+        {XM51 nfet 32 8 4 {vss down} {vref_leg2 up} {sink_gate up}}
+        {XM52 nfet 32 8 4 {vss down} {vref_leg3 up} {sink_gate up}}
+        {XM53 nfet 32 8 4 {vss down} {vref_leg4 up} {sink_gate up}}
+    }}
+    {n {
+        {XM46 nfet 4 0.15 1 {vref_leg1 down} {vref up} {vdd up}}
+        {XM47 nfet 4 0.15 1 {vref_leg2 down} {vref up} {vdd up}}
+        {XM48 nfet 4 0.15 1 {vref_leg3 down} {vref up} {narrow_b up}}
+        {XM49 nfet 4 0.15 1 {vref_leg4 down} {vref up} {narrow_b up}}
+        {XM44 nfet 40 1 4 {vref_r down} {vref_g up} {vref_g up}}
+        {XM45 nfet 40 1 4 {vref down} {vdd up} {vref_g up}}
+        {XM54 nfet 40 1 4 {vref down} {vdd up} {vref_g up}}
+        {XM55 nfet 40 1 4 {vref down} {vref_drain3 up} {vref_g up}}
+        {XM56 nfet 40 1 4 {vref down} {vref_drain4 up} {vref_g up}}
+        {XM60 nfet 40 1 4 {vrefa down} {vdd up} {vref_g up}}
+    }}
+    {n {
+        {XR9 res 23.15 {vref_r} {ref1}}
+        {XR10 res 23.15 {ref2} {ref1}}
+        {XR11 res 23.15 {ref2} {ref3}}
+        {XR12 res 23.15 {ref4} {ref3}}
+        {XR13 res 23.15 {ref4} {vss}}
+        {XM61 nfet 4 0.15 1 {vrefa_leg up} {vrefa down} {vdd up}}
+        {XM62 nfet 32 8 4 {vss down} {vrefa_leg up} {sink_gate up}}
+    }}
+    {p {
+        {XM43 pfet 64 4 8 {vdd up} {vref_g down} {pgate down}}
+        {XM58 pfet 2 0.5 1 {vdd up} {vref_drain3 down} {narrow down}}
+        {XM59 pfet 2 0.5 1 {vdd up} {vref_drain4 down} {narrow down}}
+    }}
 }
 
-set bias_ports {vdd vss narrow trim3 trim2 trim1 trim0 ib1 ib2}
+set bias_ports {vdd vss narrow trim3 trim2 trim1 trim0 ib1 ib2 vref vrefa}
+
+# Decoupling capacitors, a row of cap_mim_m3_1 units for each net. A row is placed above
+# the device rows, or right of the device row that it names and the rows above it. Every
+# bottom plate is vss.
+set bias_capacitors {
+    {vref {XCref1 XCref2 XCref3 XCref4}}
+    {vrefa {XCrefa1 XCrefa2 XCrefa3 XCrefa4}}
+    {vref_g {XCgate1 XCgate2} 5}
+}
+set bias_capacitor_nets [lmap row $bias_capacitors {lindex $row 0}]
 set bias_probes {ngate pgate sense degen sink_gate}
 
 # Rules used by the wiring, in um
@@ -172,6 +215,14 @@ proc bias_device_pins {device cx cy} {
     if {$fingers == 1 && $pitch / 2.0 < 0.46} {
         set gx [expr {$cx - $pitch / 2.0 - 0.56}]
     }
+    # A short gate whose stub leaves on the side of a strip's stub takes its via left of
+    # the first strip, so that the two pads keep their spacing.
+    foreach stub $stubs {
+        lassign $stub stub_net sx sy stub_direction
+        if {$stub_direction eq $direction && abs($sx - $gx) < 0.46} {
+            set gx [expr {$cx - $fingers * $pitch / 2.0 - ($pitch < 0.46 ? 0.045 : 0.0) - 0.56}]
+        }
+    }
     set left [expr {min([lindex $pads 0] - $reach, $gx - 0.16)}]
     set right [expr {[lindex $pads end] + $reach}]
     bias_rect metal1 $net $left [expr {min($inner, $outer)}] $right [expr {max($inner, $outer)}]
@@ -242,6 +293,45 @@ proc bias_make {device} {
     set finger [expr {$width / double($fingers)}]
     set ring [expr {$type eq "nfet" ? "viagb" : "viagt"}]
     return [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 w $finger l $length nf $fingers $ring 100]
+}
+
+# CAPACITOR ROW
+# Units of 30 x 30 um, clear of the riser column. The bottom plates of a row are joined in
+# metal3 and reach the vss riser by a metal3 strap. Each top plate is reached by a narrow
+# metal4 strap from a metal4 bus above its row, which drops to its net's riser through via3
+# and via2 clear of every capm by the via3 pad's 1.34 um. A metal4 cover would be extracted
+# as a coupling beside each capacitor.
+proc bias_capacitor_row {net names first cy riser_x_name riser_reach_name} {
+    upvar $riser_x_name riser_x $riser_reach_name riser_reach
+    set pitch 33.0
+    set bus [expr {$cy + 16.3}]
+    set index 0
+    foreach name $names {
+        set cx [expr {$first + $index * $pitch}]
+        units internal
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 30]
+        getcell $cell child 0 0 parent ${cx}um ${cy}um
+        identify $name
+        bias_rect metal4 $net [expr {$cx - 5.2}] [expr {$cy + 13.0}] [expr {$cx - 4.8}] [expr {$bus + 0.2}]
+        incr index
+    }
+    set last [expr {$first + ($index - 1) * $pitch}]
+
+    # Bottom plates
+    bias_rect metal3 vss [expr {$first - 15.93}] [expr {$cy - 15.2}] [expr {$last + 15.93}] [expr {$cy + 15.2}]
+    bias_rect metal3 vss [expr {$riser_x(vss) - 0.2}] [expr {$cy - 0.5}] [expr {$first - 15.93}] [expr {$cy + 0.5}]
+    bias_rect via2 vss [expr {$riser_x(vss) - 0.14}] [expr {$cy - 0.14}] [expr {$riser_x(vss) + 0.14}] [expr {$cy + 0.14}]
+    bias_rect metal2 vss [expr {$riser_x(vss) - 0.2}] [expr {$cy - 0.2}] [expr {$riser_x(vss) + 0.2}] [expr {$cy + 0.2}]
+    lappend riser_reach(vss) $cy
+
+    # Top plates, through the bus to the net's riser
+    set x $riser_x($net)
+    bias_rect metal4 $net [expr {$x + 0.6}] [expr {$bus - 0.2}] [expr {$last - 4.8}] [expr {$bus + 0.2}]
+    bias_rect via3 $net [expr {$x + 0.64}] [expr {$bus - 0.16}] [expr {$x + 0.96}] [expr {$bus + 0.16}]
+    bias_rect metal3 $net [expr {$x - 0.2}] [expr {$bus - 0.2}] [expr {$x + 1.0}] [expr {$bus + 0.2}]
+    bias_rect via2 $net [expr {$x - 0.14}] [expr {$bus - 0.14}] [expr {$x + 0.14}] [expr {$bus + 0.14}]
+    bias_rect metal2 $net [expr {$x - 0.2}] [expr {$bus - 0.2}] [expr {$x + 0.2}] [expr {$bus + 0.2}]
+    lappend riser_reach($net) $bus
 }
 
 proc draw_bias {} {
@@ -325,6 +415,10 @@ proc draw_bias {} {
     foreach net [lsort [array names channels_of]] {
         if {$net in {vdd vss}} continue
         if {[llength [lsort -unique $channels_of($net)]] > 1} {lappend riser_nets $net}
+    }
+    # The capacitors' nets rise past the rows to the capacitor field.
+    foreach net $::bias_capacitor_nets {
+        if {$net ni $riser_nets} {lappend riser_nets $net}
     }
     set column [expr {$left_edge - 1.0 - $h}]
     foreach net $riser_nets {
@@ -471,10 +565,35 @@ proc draw_bias {} {
         set label_at($net) [list [bias_snap $x] $ty]
         if {[info exists riser_x($net)]} {lappend riser_span($net) $ty}
     }
+
+    # CAPACITORS
+    set field_row 0
+    foreach entry $::bias_capacitors {
+        lassign $entry net names beside
+        if {$beside eq ""} {
+            set first [expr {$left_edge + 18.0}]
+            set cy [expr {$row_top([expr {$row_count - 1}]) + 18.2 + $field_row * 34.0}]
+            incr field_row
+        } else {
+            set right -1e9
+            foreach name [array names place] {
+                lassign $place($name) r x half_x
+                if {$r >= $beside} {set right [expr {max($right, $x + $half_x)}]}
+            }
+            set first [expr {$right + 18.93}]
+            set cy [expr {$row_low($beside) + 15.7}]
+        }
+        bias_capacitor_row $net $names $first $cy riser_x riser_reach
+    }
+
+    # A riser meets a capacitor row through via2 only, because the row's via1 pad could
+    # land on a track of another net.
     foreach net [array names riser_span] {
         set width [expr {$net in {vdd vss} ? 1.0 : $bias_pad}]
-        set low [tcl::mathfunc::min {*}$riser_span($net)]
-        set high [tcl::mathfunc::max {*}$riser_span($net)]
+        set ends $riser_span($net)
+        if {[info exists riser_reach($net)]} {lappend ends {*}$riser_reach($net)}
+        set low [tcl::mathfunc::min {*}$ends]
+        set high [tcl::mathfunc::max {*}$ends]
         bias_rect metal2 $net [expr {$riser_x($net) - $width / 2.0}] [expr {$low - $h}] [expr {$riser_x($net) + $width / 2.0}] [expr {$high + $h}]
         foreach ry $riser_span($net) {bias_via $net $riser_x($net) $ry}
     }

@@ -4,8 +4,10 @@ dulbq is a switched-capacitor low-pass biquad on SKY130 for the zero-IF baseband
 narrowband receiver. Its -3 dB corner sits at fs/20 in two speeds: the wide channel has 200 kHz
 from a 4 MHz clock and the narrow channel 50 kHz from 1 MHz, with the op-amp bias cut fourfold.
 It runs from 1.62 to 1.98 V at -40 to 85 C. Two stray-insensitive integrators form an LDI loop
-with Butterworth damping (Q of 0.707) and 0 dB DC gain. The op-amp inputs sit at VSS and the
-signal is referred to the 0.6 V ground VCM, which comes from outside.
+with Butterworth damping (Q of 0.707) and 0 dB DC gain. The signal is referred to the 0.6 V
+ground VCM, which comes from outside. The op-amps' inputs and the resets of their capacitor
+plates sit on VREF, about 0.23 to 0.35 V, which the bias block makes, so the PMOS input pairs
+keep their headroom and no summing node is pulled below VSS.
 
 ```
                       +------------- cb (phase 1) <-------------------------+
@@ -16,6 +18,7 @@ signal is referred to the 0.6 V ground VCM, which comes from outside.
 
  CLK --------------> clkgen --> p1, p2, early p1e, p2e and complements --> every switch
  NARROW, TRIM[3:0] -> bias ----> ib1 (integrator 1), ib2 (integrator 2): 10 uA wide, 2.5 uA narrow
+                          \---> VREF (resets of the op-amp-side plates), VREFA (op-amp inputs)
        ^
  SCK, SDI, CSB, RSTB -> dulbq_ctrl (optional 5-bit register, rtl/dulbq_ctrl.sv)
 ```

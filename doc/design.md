@@ -4,18 +4,19 @@
 
 Two stray-insensitive integrators form an LDI loop. Integrator 1 transfers charge in phase 1
 and integrator 2 in phase 2, so VOUT (integrator 2) is valid at the end of phase 2 and is held
-through phase 1. Every op-amp input sits at VSS. The signal side of each capacitor is switched
-between its signal and VCM, the op-amp side between VSS and the summing node, so each transfer
-is C(V - VCM) and both outputs rest at VCM.
+through phase 1. Every op-amp's non-inverting input sits on VREFA, about 0.23 to 0.35 V above
+VSS. The signal side of each capacitor is switched between its signal and VCM, the op-amp side
+between VREF and the summing node, so each transfer is C(V - VCM) and both outputs rest at VCM.
+VREF and VREFA share one DC level and come from the bias block (see Reference below).
 
 | Capacitor | Units | Signal-side plate | Op-amp-side plate | Role |
 |---|---|---|---|---|
 | ci1 | 9 | v1 | sum1 | integrator 1 |
-| ca | 4 | VIN in phase 2, VCM in phase 1 | VSS in phase 2, sum1 in phase 1 | input, delaying, non-inverting |
+| ca | 4 | VIN in phase 2, VCM in phase 1 | VREF in phase 2, sum1 in phase 1 | input, delaying, non-inverting |
 | cb | 4 | VCM in phase 2, VOUT in phase 1 | shared with ca | loop feedback, inverting |
 | cd | 5 | VCM in phase 2, v1 in phase 1 | shared with ca | damping |
 | ci2 | 11 | VOUT | sum2 | integrator 2 |
-| cc | 3 | v1 in phase 1, VCM in phase 2 | VSS in phase 1, sum2 in phase 2 | input from v1, delaying, non-inverting |
+| cc | 3 | v1 in phase 1, VCM in phase 2 | VREF in phase 1, sum2 in phase 2 | input from v1, delaying, non-inverting |
 
 With a = ca/ci1, b = cb/ci1, d = cd/ci1 and c = cc/ci2 the transfer function is
 
@@ -62,30 +63,40 @@ the summing-node side single nfets (nsw).
 
 | Device | Size (W/L um) | Role |
 |---|---|---|
-| XM1, XM2 | 16/0.5, n-well at VDD | PMOS pair, gates at VSS, 8 um2 for offset |
-| XM3, XM4 | 8/1 | NMOS mirror |
-| XM6 | 120/0.6 | second stage, weak inversion |
-| XMPb, XMPt, XMP7 | 18, 54, 180 / 0.6 | ib diode, 3x tail, 10x second-stage load |
+| XM1, XM2 | 48/0.5, 12 fingers, own n-well on tail | PMOS pair, gates at VREFA, weak inversion |
+| XM3, XM4 | 8/4 | NMOS mirror, long for flicker |
+| XM6 | 180/0.6 | second stage, weak inversion |
+| XMPb, XMPt, XMP7 | 18, 108, 270 / 0.6 | ib diode, 6x tail, 15x second-stage load |
 | XM6r | 12/0.6 | replica of the second stage |
-| XMzr | 3/0.5 | diode that sets the nulling gate, a quarter of XMz |
-| XMz | 12/0.5, two fingers | triode nulling resistor, 3 to 4/gm of XM6 wide, 2 to 3 narrow |
-| XCc | 19 x 19 MIM | 0.72 pF Miller capacitor |
+| XMzr | 3/0.5 | diode that sets the nulling gate, an eighth of XMz |
+| XMz | 24/0.5, four fingers | triode nulling resistor, 2 to 3/gm of XM6 |
+| XCc | 27 x 27 MIM | 1.46 pF Miller capacitor |
 
 The nulling nfet's gate comes from a replica of the second stage at its current density (one
 tenth of its width and current), with a diode-connected nfet stacked on it, so the nulling resistance
-follows 1/gm of XM6 in both modes and over temperature. XMz has four times XMzr's W/L at the
-same length, so on a large step it can carry 4 ib, more than the 3 ib tail that the Miller
+follows 1/gm of XM6 in both modes and over temperature. XMz has eight times XMzr's W/L at the
+same length, so on a large step it carries 1.3 to 1.6 times the 6 ib tail that the Miller
 capacitor must pass. XMz and XMzr each sit in an isolated p-well with body at source. At ss,
--40 C and 1.62 V the nulling gate sits at 1.43 V. Each op-amp draws 150 uA in the wide mode and
+-40 C and 1.62 V the nulling gate sits at 1.43 V. Each op-amp draws 230 uA in the wide mode and
 a quarter of that in the narrow mode.
+
+The Miller capacitor, the tail and the second stage were scaled together from 0.72 pF, 3 ib and
+10 ib, because the sampled white noise of op-amp 1 goes as kT/Cc at a fixed GBW. The pair's
+n-well is tied to its tail, which removes its body effect, so the tail keeps 0.26 V of VSD at
+ss, -40 C, 1.62 V with the gates at VREFA. Its end dummies have every terminal on tail, so no
+diffusion in that well sees VDD.
 
 ## Drawn core
 
 layout/core.tcl draws the bias and the op-amp in Magic from the kit's device generators
 (layout/bias.tcl and layout/opamp.tcl), and `make layout` writes their GDS into build/layout.
-In the op-amp the input pair is two rows of six fingers (D A A B B D over D B B A A D) and the
-NMOS mirror two rows of four (D A B D over D B A D), with dummies at the ends, so each pair
-shares one centroid. XMz and XMzr each have their own deep n-well, with the ring on VDD and the
+In the op-amp the input pair is two rows of fourteen fingers, a dummy at each end and the active
+fingers in groups of two (A B B A A B over B A A B B A), in its own n-well with a tap ring on tail, 1.8 um from the VDD well of the
+bias row, and the NMOS mirror two rows of four (D A B D over D B A D), with dummies at the ends,
+so each pair shares one centroid. tests/centroid.test reads the drawn positions and requires it
+within 5 nm. The Miller capacitor's top plate is reached by a narrow metal4 strap, so the
+extraction adds 5.2 fF between comp and out (33 fF with the earlier full metal4 cover), and inp
+and inn see 13.30 and 13.35 fF to their neighbours. XMz and XMzr each have their own deep n-well, with the ring on VDD and the
 p-well tied to the device's source. In the bias the main resistor and the trim segments lie side
 by side as parallel strips with a dummy strip at each end, and the output sink legs are matched
 in one row. The bias is 104 x 99 um and the op-amp 50 x 45 um. The extracted wiring adds

@@ -149,6 +149,76 @@ Each entry is a failure seen in a simulation, with its cause and the fix that wa
 - Open: the row is a stretch row and gates nothing. A pair of several times the area, or
   chopping the op-amps, would be needed. Neither was tried.
 
+## Op-amp inputs and resets moved to VREF
+- Seen: the summing-node dip of the section above, and op-amp flicker setting the SNDR.
+- Fix: the op-amps' non-inverting inputs sit on VREFA and the resets of r1 and r2 on VREF, both
+  about 0.23 to 0.35 V and made in the bias block. A dip of 0.2 V now leaves the summing nodes
+  above VSS. The pair has its own n-well on its tail. The op-amp was resized at the same time
+  (Cc 0.72 to 1.46 pF, tail 3 to 6 ib, second stage 10 to 15 ib, pair 16/0.5 to 48/0.5, mirror
+  L 1 to 4 um, nulling nfet 4 to 8 times its replica).
+- Tried and set aside on the op-amp, each from schematic runs with VREFA held quiet by a bench
+  filter: mirror 8/2 with pair 32/0.5 (255 nV/rtHz at 1 kHz, 70.7 degrees at ff, narrow, -40 C);
+  mirror 8/4 with pair 32/0.5 (171 nV/rtHz, but GBW 27.9 MHz at ss, -40 C); mirror 6/4 of the
+  pair's area (149 nV/rtHz, but XM2 only 0.11 V above saturation at ff, 85 C, wide).
+
+## VREF follower ran at a quarter density in the narrow mode
+- Seen: the first VREF buffer, one follower with switched sink legs, rose by 50 to 60 mV in the
+  narrow mode (0.270 against 0.227 V at ss, -40 C).
+- Fix: the follower is four legs, each a copy of the level-shift diode at its current, and the
+  narrow mode opens whole legs (drain and sink switch). Drain switches of W 4, L 0.15 leaked at
+  ff, 85 C and moved VREF by 0.8 mV in the narrow mode; they are W 2, L 0.5.
+
+## VREFA as an RC copy of VREF
+- Seen: with VREFA taken from VREF through 190 kohm, VREFA carried 0.6 to 1 mV at the tone
+  frequency (tone bench, tt, wide). The model bench's window gain then differed from the model's
+  by 0.08 to 0.17 dB at tt, wide, against 0.003 dB with both references held ideal by bench
+  filters. In the settle bench's held phase VREFA relaxed by up to 6 mV with its 0.7 to 1.4 us
+  time constant, and the wide settle rows read 400 to 900 ns at ss, -40 C.
+- Cause: the resets' charge into VREF follows the signal. Its kicks average to a signal-frequency
+  error that an RC copy keeps. The op-amp inputs' own kicks pump an RC copy as well.
+- Fix: VREFA is a replica of one follower leg on the same gate node, with its own sink and 7.2 pF.
+  It matches VREF within 0.2 mV at every corner and sees neither kind of kick. The model bench at
+  tt, wide then agrees within 0.001 dB (schematic).
+
+## A loop around the VREF follower
+- Seen: an OTA that servoed the follower's gate to hold VREF at the resistor's level left the
+  model bench 0.12 to 0.19 dB apart at tt, wide, no better than a plain follower.
+- Cause: the loop holds VREF's average. The resets' kicks are short, so holding their average
+  pushes the flat part of each phase, which the resets sample, the other way.
+- Fix: taken back. VREF is an open follower, whose flat part returns to rest once a kick decays.
+
+## Whole-filter runs started with the summing nodes at VSS
+- Seen: with ideal references at 0.28 V the model bench still read 0.09 dB apart, and the third
+  harmonic of the one-period window read -43 dB against the model's -56 dB, while the tone bench,
+  two periods later, gave the same gain as with the references at VSS.
+- Cause: the summing nodes float in the operating point and came up at VSS, so the integrating
+  capacitors started charged as if the inputs sat at VSS. The first tone periods carried that
+  error.
+- Fix: the fixture starts the summing nodes at VREFA, read from a first operating point. The
+  window's third harmonic then reads -55.2 dB against the model's -56.2 dB.
+
+## The reference's own noise
+- Seen: VREFA carries about 700 nV/rtHz at 1 kHz, the core current's noise through the VREF
+  resistor.
+- Cause and fix: VREF and VREFA come from one gate node, so that noise is common to the resets
+  and the inputs, and the charge transfer cancels it. What is left is VREFA against VREF, the
+  legs' and the replica's own noise. Legs of W 20, L 0.5 left 258 nV/rtHz at 1 kHz; W 40, L 1
+  leave 137 nV/rtHz, and the model's SNDR at tt, wide rose from 60.4 to 61.5 dB. The model
+  bench adds this difference to the op-amp's own noise, whose .noise run holds the op-amp's input
+  on VREFA through a bench filter.
+- A gate filter between the diode and the legs (370 kohm, 3.6 pF) was tried against the core's
+  noise above the band. It coupled the resets' kicks into the gate for microseconds and was taken
+  out once VREFA became a replica.
+
+## VREF buffer in the narrow mode
+- Seen: with one leg on in the narrow mode, settle_narrow read 512 ns at ss, -40 C (limit 440).
+  Held quiet by a bench filter, VREFA gave 214 ns, so the cause was VREFA.
+- Cause: one leg recovers from the 0.7 pC kick in about 200 ns, and the kick couples into the
+  gate node through all four legs' gates, so the replica moves with it.
+- Attempts: 7.2 pF on the gate node gave 448 ns; an RC of 95 kohm and 1.8 pF between the gate
+  node and the replica fixed the narrow mode (219 ns) but broke the wide one (127 ns, limit 110).
+- Fix: two legs stay on in the narrow mode (320 ns). It costs 10 uA in the narrow mode.
+
 ## Open items seen in block runs
 - The nulling gate's 1.45 V budget holds at the reset code on the locked corners (1.435 V at ss,
   -40 C, 1.62 V). At ss fets with res low it reads 1.466 V, and with the trim at code 0000 up to
