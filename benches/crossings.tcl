@@ -45,6 +45,7 @@ proc crossings::cases {} {
         lappend cases [case ${name}_opamp_ac $group $crossing opamp_ac 1 0.1 --corner $name --at temp=$temp]
         lappend cases [case ${name}_trim $group $crossing trim 1 0.5 --corner $name --at vdd=$vdd]
         lappend cases [case ${name}_startup $group $crossing startup 1 0.3 --corner $name]
+        lappend cases [case ${name}_vref $group $crossing vref 1 1 --corner $name]
         lappend cases [dict create id ${name}_switches group switches crossing $crossing bench switches \
             cores 1 cost 0.1 corner $name kind deck command {} rows {}]
     }
