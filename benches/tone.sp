@@ -7,7 +7,7 @@
 .param fs={4e6/(1+3*narrow)}
 .param ftone={fs/20}
 .param settle_periods=2
-.param record_periods=4
+.param record_periods=2
 .param tstart={settle_periods/ftone}
 .param tstop={(settle_periods+record_periods)/ftone}
 

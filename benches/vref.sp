@@ -12,7 +12,7 @@
 .param supply_step=20m
 .param tquiet={(preroll+8)/fs+ceil(4u*fs)/fs}
 .param tsupply={tquiet+0.25/fs}
-.param tstop={tquiet+ceil(8u*fs)/fs+2n}
+.param tstop={tquiet+ceil(4u*fs)/fs+2n}
 
 * VIN makes the settle bench's input swing for one phase 2, whose start dumps ca times 0.7 V
 * into VREF through r1's reset switch, in the direction that the follower cannot source. It

@@ -396,3 +396,247 @@ review. The planted fault's -3.60 dB was taken from the patch's header.
      - None needed.
      - flow_slack.
      - Noted.
+
+Third review and the plan beyond the table
+------------------------------------------
+
+The landed filter with its drawn core was read and run again (findings R23 to R35), and the plan
+for the reference above VSS, the noise floor, the drawing of every block and the fully
+differential version was read by one more reviewer (R36 to R41). Figures in the status column
+come from the sign-off runs named in the README unless a run is named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 20 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R23
+     - cc and cd join v1 at p1's rise, v1 drops 0.18 V and sum1 follows it below VSS, so the
+       nfet joining r1 to sum1 sees 2.16 V and the summing junctions conduct, at ff, narrow,
+       -40 C.
+     - Serious
+     - The op-amps' inputs move to VREFA and the resets of r1 and r2 to VREF, about 0.25 V,
+       made in the bias block. The pair has its own n-well on its tail.
+     - switch_stress and switch_forward at every corner and mode; the bond-wire tone runs of
+       make crossings; tail_headroom (opamp_ac's tail_vsd_v, at least 0.15 V).
+     - @R23@
+   * - R24
+     - p1 reaches 2.000 V at ff, -40 C, 1.98 V, and 16 to 27 mV above VDD at the three corners,
+       because the driver's rising input couples through its gate-drain capacitance.
+     - Serious
+     - @R24FIX@
+     - clock_peak (tone bench, highest clock output as a share of VDD, at most 100%) and
+       switch_stress at every corner and mode.
+     - @R24@
+   * - R25
+     - The SNDR is set by op-amp 1's sampled white noise and the mirror's flicker: 56.6 dB wide
+       and 56.8 dB narrow at tt in the model.
+     - Serious
+     - Cc from 0.72 to 1.46 pF with the tail (3 to 6 ib) and the second stage (10 to 15 ib), the
+       mirror at L 4 um, the pair 48/0.5 in weak inversion. The reference's own noise is kept
+       common to VREF and VREFA (see R37).
+     - The model bench's sndr_db, the worst of three seeds, at every corner and mode; the
+       op-amp's .noise at 1 kHz and 1 MHz in the datasheet.
+     - @R25@
+   * - R26
+     - Swapping two of the pair's fingers leaves DRC, LVS and every row unchanged, so nothing
+       checked the common centroid.
+     - Serious
+     - tests/centroid.test reads the drawn positions from Magic's extraction of a fresh drawing
+       and requires the pair's and the mirror's centroids to coincide within 5 nm, with a dummy
+       at each end of each row.
+     - tests/centroid.test, which also applies tests/faults/pair_fingers_swapped.patch to a copy
+       and must report the pair's centroids 527 nm apart. The beta multiplier's layout claims
+       no matching, so it is not checked (see R31).
+     - Closed.
+   * - R27
+     - The extraction added 32.6 fF from comp to out, a metal4 cover over the Miller capacitor's
+       metal3 plate, so the phase margin read 1.3 degrees high.
+     - Serious
+     - The top plate is reached by a narrow metal4 strap. doc/design.md gives the new
+       extraction's figures.
+     - The extracted op-amp (signoff/core.toml, core_pm).
+     - Closed: 5.2 fF from comp to out.
+   * - R28
+     - The datasheet typed the phase-1 step of VOUT, the mode-change figures and the bias at
+       code 1000.
+     - Serious
+     - The tone bench's post measures VOUT's step at the start of phase 1 and its settling at
+       every corner and mode. The mode_change bench (the settle deck with the bias and the clock
+       of the two states of a mode change) gives the error of a 0.4 V step at the end of a
+       phase. The datasheet reads both from the run and refers to the bias rows for code 1000.
+     - phase1_step, phase1_settle, mode_change_slip and mode_change_order (reported rows);
+       tone-phase and mode tcltests in tests/meas.test.
+     - Closed.
+   * - R29
+     - make sim and make trim called the extracted core "schematic".
+     - Serious
+     - Both targets print the source that the run's own cell netlists give
+       (doc/datasheet.tcl source).
+     - sheet-source-1 to sheet-source-9 in tests/datasheet.test, both cases.
+     - Closed.
+   * - R30
+     - inp and inn trunks saw 1.73 and 1.15 fF of neighbours; the out bus ran 0.14 um from the
+       pair's gate bars.
+     - Minor
+     - Trunks in mirror-image order (first, inp, tail, inn, mirror); the out bus over 3 um away.
+     - The extracted op-amp.
+     - Closed: 13.30 and 13.35 fF in total.
+   * - R31
+     - The bias layout's pair is not interleaved, the trim segments are unequal single strips,
+       and the resistor group and the pair have no rings.
+     - Minor
+     - Comes with the drawing of the remaining blocks.
+     - None yet.
+     - Open, listed in signoff/pending as bias_matching.
+   * - R32
+     - model_agree barely reacts to the op-amp figures; the model's distortion was never compared
+       with the transistors; integrator 2 reused integrator 1's GBW.
+     - Minor
+     - The model bench prints the third harmonic of the same window for the model and the
+       transistors (hd3_model_db, hd3_tone_db) and takes integrator 2's GBW from its own block
+       run with integrator 2's load (gbw2_mhz). The trim step, current exponent, phase gap and
+       summing-node parasitic stay typed in the model.
+     - model-hd3 and model-icarus-7 tcltests; the model bench.
+     - @R32@
+   * - R33
+     - The README cited earlier run times; the port timing left out what the flow assumes.
+     - Minor
+     - The README names the runs behind its table. The datasheet states that the flow times CSB
+       rising 50 ns after the last SCK rise and SDI held 10 ns after SCK falls.
+     - The README and the datasheet.
+     - Closed.
+   * - R34
+     - r1 floats between p2e and p1e and reached 0.20003 V of forward bias at ff, narrow, -40 C.
+     - Minor
+     - With r1 and r2 reset to VREF, their dips stay above VSS.
+     - switch_forward.
+     - @R34@
+   * - R35
+     - The model's SNDR moved by 0.4 dB between seeds; datasheet.test left files behind.
+     - Minor
+     - The model bench prints three seeds and judges the worst. datasheet.test removes what it
+       writes.
+     - The model bench; the tcltests.
+     - Closed.
+   * - R36
+     - A pair well tied to the tail also held the VDD-side dummies, forward-biasing them by
+       0.68 V at ff, 85 C.
+     - Serious
+     - The pair has its own n-well with its tap ring on tail, 1.8 um from the bias row's VDD
+       well, and its dummies have every terminal on tail.
+     - opamp_well_forward (opamp_ac's well_forward_v, at most 0.2 V, every corner); the
+       extracted op-amp's supply current against the schematic's (supply_ua).
+     - Closed: 0 V at every corner; 321.6 against 320.0 uA at ff, 85 C, wide.
+   * - R37
+     - One node for the op-amp inputs and the resets fails the settle row, because cc follows v1
+       into the reset node.
+     - Serious
+     - VREF, an open nfet follower of four legs with 7.2 pF, takes the resets. VREFA, a replica
+       leg on the same gate with its own 7.2 pF, feeds the op-amps. An RC copy of VREF, as the
+       plan had it, kept the resets' kicks, whose average follows the signal (design notes).
+     - settle, settle_falling and settle_narrow; vref_phase_end (vref bench, at most 1 mV at
+       the end of every phase after a 0.7 pC reset); model_agree.
+     - @R37@
+   * - R38
+     - The fully differential version would put CI at 45 to 58 minutes; response.sp still
+       stepped at 1 ns.
+     - Serious
+     - Every transient's largest step follows from its clock period (response.sp at a 250th,
+       settle.sp at a thousandth); records hold whole periods. Each new bench was timed at one
+       corner before it joined CI.
+     - CI's wall time in the closing record of each change.
+     - @R38@
+   * - R39
+     - A common-mode loop through the second stages' PMOS loads would have a unity gain of about
+       GBW/185.
+     - Serious
+     - For the fully differential version: a switched-capacitor sense shifts the output common
+       mode to where a small inverting error amplifier works, and that amplifier drives the
+       first stage's NMOS loads, so one loop holds both stages.
+     - cmfb_pm of dulbq_fd and its start-up at ss, narrow.
+     - Open: the fully differential version is not built yet (signoff/pending, dulbq_fd).
+   * - R40
+     - Scaling Cc fourfold with only the tail drops the rising slew at ss to about 10 V/us.
+     - Minor
+     - Cc doubled, with the tail and the second stage scaled together.
+     - The model bench's slew_v_us; settle.
+     - @R40@
+   * - R41
+     - A stiffer driver moved the overshoot by under 1 mV; slower pre-driver edges ate the early
+       phases' lead.
+     - Minor
+     - @R41FIX@
+     - clock_peak; the settle bench at ff, -40 C (its 2% step guard sees a lost lead).
+     - @R41@
+
+Review of the reference above VSS
+---------------------------------
+
+The built reference (VREF generator, follower legs, replica for VREFA), the resized op-amp and
+the benches' start from VREFA were read once by a reviewer who had no part in them, with
+schematic runs of a copy: supply ripple on the whole filter, the trimmed code, power-up without
+initial conditions, mode changes with the clock running, the op-amp at the crossings, and the
+settle bench at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 20 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - V1
+     - 10 mV of supply ripple at 100 kHz reaches VOUT 30.7 dB down at tt, wide (31.0 dB at
+       25 kHz, narrow), against 50.8 dB (44.0 dB) with VREF and VREFA held ideal. VREF moves
+       0.215 mV for 10 mV of VDD, 0.175 mV of it the core current through the VREF resistor,
+       and in band the filter passes a common move of the references 1.26 times.
+     - Serious
+     - Not fixed. The core's pfet mirrors and XM43 need cascodes, or the generator a
+       supply-independent leg. Both change the drawn bias.
+     - vref_supply and vrefa_supply (vref bench, reported). No whole-filter supply row yet.
+     - @V1@
+   * - V2
+     - Narrow-mode power at tt is 0.296 mW against the plan's 0.28 mW (wide 0.956 mW against
+       1.0 mW). The reference takes 40 uA of it in the narrow mode.
+     - Serious
+     - Not fixed. The generator and the replica could run at a quarter of their current in the
+       narrow mode at the same density.
+     - power_narrow (locked limit 0.7 mW, met).
+     - @V2@
+   * - V3
+     - At the code that the trim search picks at ff (1101), VREFA falls from 0.241 to 0.199 V
+       at -40 C, narrow, because the trim moves the core resistor but not VREF's, and the lowest
+       summing or reset node on the tone falls to 0.002 V.
+     - Minor
+     - Not fixed. VREF's resistor could take the trim, or VREF could sit about 40 mV higher.
+       No row runs the filter at a trimmed code.
+     - The reviewer's tone runs at codes 1000 and 1101.
+     - Open, in the design notes.
+   * - V4
+     - clock_peak misses at tt and at ff, narrow, and switch_stress at ff, narrow (1.9963 V)
+       now comes from the clock nets, not from the summing nodes.
+     - Serious
+     - The clock drivers (R24, R41).
+     - clock_peak, switch_stress.
+     - @V4@
+   * - V5
+     - The nulling gate reads 1.466 V at ss fets with res low, -40 C, 1.62 V against its
+       1.45 V budget, with the replica source still saturated (same as D2).
+     - Minor
+     - None needed: the phase margin there is 62.7 degrees.
+     - opamp_ac at the ss_rc_low crossing.
+     - Open, noted.
+
+The reviewer found no fault in VREF against VREFA at DC (0.17 mV or less over 12 cases, 0.41 to
+0.47 mV sigma with mismatch), in VREF's recovery after the 0.7 pC reset, in the follower legs'
+headroom and leakage, in a power-up from 0 V without initial conditions (the gain settles to
+the same -3.024 dB), in a mode change with the clock running, or in the op-amp at the crossings.

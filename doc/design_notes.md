@@ -103,9 +103,10 @@ Each entry is a failure seen in a simulation, with its cause and the fix that wa
 - In `make crossings` of 2026-12-25 switch_forward reads 0.2021 V (wide) and 0.2017 V (narrow)
   at tt with bond wires in VDD and VSS, just over its 0.2 V, and switch_stress 2.169 V at ff with
   res and cap high. Both are listed in signoff/pending.
-- Open: switch_stress stays listed in signoff/pending at 2.157 V (ff, narrow). The bootstrapped
-  switches' internal nodes alone read 1.991 to 1.996 V at ff, above the 1.98 V limit, so no change
-  at the summing node can meet the row by itself.
+- Attempt 4, kept: the op-amps' inputs and the resets of r1 and r2 moved to VREF (section below).
+  In the sign-off run of that change the summing nodes stay above VSS, switch_forward reads
+  0.1285 V at worst, and switch_stress 1.9963 V at ff, which now comes from the clock outputs
+  (section Clock drivers overshoot VDD). switch_stress stays listed in signoff/pending.
 
 ## Narrow runs cost more than wide ones
 - Seen: one narrow tone run at tt took 205 s on a quiet machine with the transient's largest step
@@ -146,8 +147,8 @@ Each entry is a failure seen in a simulation, with its cause and the fix that wa
 - Cause: the input-referred density is about 600 nV/rtHz at 1 kHz against a white floor of 23 to
   44 nV/rtHz, and a slow input error reaches VOUT 3.25 times from op-amp 1 and 1.25 times from
   op-amp 2. The PMOS pair is about 8 um2, sized for offset.
-- Open: the row is a stretch row and gates nothing. A pair of several times the area, or
-  chopping the op-amps, would be needed. Neither was tried.
+- Later: the op-amp was resized for noise and moved to VREF (section below). The model then
+  reads 59.7 to 62.7 dB over the corners and modes, worst of three seeds. Chopping was not tried.
 
 ## Op-amp inputs and resets moved to VREF
 - Seen: the summing-node dip of the section above, and op-amp flicker setting the SNDR.
@@ -218,6 +219,31 @@ Each entry is a failure seen in a simulation, with its cause and the fix that wa
 - Attempts: 7.2 pF on the gate node gave 448 ns; an RC of 95 kohm and 1.8 pF between the gate
   node and the replica fixed the narrow mode (219 ns) but broke the wide one (127 ns, limit 110).
 - Fix: two legs stay on in the narrow mode (320 ns). It costs 10 uA in the narrow mode.
+
+## Clock drivers overshoot VDD
+- Seen: p1 and p2 peak 16 to 27 mV above VDD, 3.3 ns after CLK falls, at every corner (tone
+  bench's clock_peak, 100.8 to 101.7% of VDD). At ff, 1.98 V the transmission gates' nfets then
+  see 1.996 V between gate and body, over switch_stress's 1.98 V.
+- Cause, from a clock-generator bench with every switch's gate as load (ff, -40 C, 1.98 V): the
+  peak comes when the driver's input rises while its pfet still holds the output high. Both
+  driver devices couple the input edge through their gate-drain capacitance, so the bump is
+  about the coupled current times the pfet's on-resistance, and a stiffer pfet brings its own
+  capacitance. The latch's NOR and the early phases' NAND, which read the outputs, add kicks of
+  their own.
+- Attempts, each from that bench unless named:
+  1. a stiffer driver pfet and wider bootstrapped-switch drivers: under 1 mV;
+  2. slower pre-driver edges: the early phases' lead fell to 1.03 ns at ff, -40 C;
+  3. make-before-break drivers, pfet and nfet gates split by a resistive link: 13.5 to 7.0 mV;
+  4. weak cascoded pre-drivers from earlier chain taps: p1 at +2.7 mV, but p1eb still +12 to
+     +15 mV from the NAND, and the lead at ss, -40 C grew to 3.21 ns;
+  5. a switching window on every edge in which each output is pulled weakly towards the other
+     rail, the gates reading the outputs through inverters, and a small standing bleed: every
+     output stays 0.4 to 1.3 mV under VDD at six corners, with the gap and the lead kept (2.6 to
+     6.2 ns and 1.15 to 2.6 ns). In the filter at tt, wide it reads 99.96% and switch_stress
+     1.812 V, but the generator grows from 52 to 157 devices and from about 6 to 36 to 52 uA at
+     4 MHz, the filter from 0.956 to 1.024 mW (over the plan's 1.0 mW), and the whole-filter
+     tone run took about three times as long. Not kept.
+- Open: switch_stress stays in signoff/pending at 1.9963 V; the tone bench reports clock_peak.
 
 ## Open items seen in block runs
 - The nulling gate's 1.45 V budget holds at the reset code on the locked corners (1.435 V at ss,
