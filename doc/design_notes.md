@@ -254,3 +254,8 @@ Each entry is a failure seen in a simulation, with its cause and the fix that wa
   narrow mode, where the nulling device nears weak inversion. The phase margin holds in both.
 - The clock generator's early phase's advance falls to 1.03 ns at ff, -40 C and 1.98 V, a crossing
   outside the three locked corners.
+- The trim moves the core resistor but not VREF's, so at the code that the trim search picks at
+  ff (1101) VREFA falls from 0.241 to 0.199 V at -40 C, narrow, and the lowest summing or reset
+  node on the tone falls to 0.002 V (the reference's review, schematic runs). No row runs the
+  filter at a trimmed code. VREF's resistor could take the trim bits, or VREF could sit about
+  40 mV higher, which the tail's 0.26 V at ss, -40 C allows.
