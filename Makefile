@@ -103,12 +103,12 @@ pending:
 model: check-corner check-mode
 	@test -s build/layout/bias.gds && test -s build/layout/opamp.gds || $(MAKE) layout
 	@echo "model bench, corner $(CORNER), mode $(MODE) (narrow=$(NARROW))"
-	@echo "  from block runs on the extracted core (bias, op-amp with integrator 1's load): a0_db, a0_low_db, a0_high_db, gbw_mhz, slew_v_us"
-	@echo "  from .noise of the same op-amp run (estimates): noise_nv_rthz, flicker_nv_rthz_1khz"
+	@echo "  from block runs on the extracted core (bias, op-amp with integrator 1's load): a0_db, a0_low_db, a0_high_db, gbw_mhz, slew_v_us; with integrator 2's load: gbw2_mhz"
+	@echo "  from .noise of the same op-amp run (estimates): noise_nv_rthz_1khz, noise_nv_rthz_1mhz; of VREFA against VREF: ref_nv_rthz_1khz, ref_nv_rthz_1mhz; both together: noise_nv_rthz, flicker_nv_rthz_1khz"
 	@echo "  from a run of one capacitor unit and the unit counts in the netlist: cunit_ff, units_*"
 	@echo "  from the whole filter with the extracted core, second tone period from rest: tone_gain_fc_db"
-	@echo "  from the model in Icarus, fed by the above: gain_fc_db, window_gain_fc_db, sdr_db, sndr_db (estimate)"
-	@echo "  err_db compares window_gain_fc_db (model) with tone_gain_fc_db (transistors)"
+	@echo "  from the model in Icarus, fed by the above: gain_fc_db, window_gain_fc_db, sdr_db, sndr_db_seed1 to 3 and their worst sndr_db (estimates)"
+	@echo "  err_db compares window_gain_fc_db (model) with tone_gain_fc_db (transistors); hd3_model_db and hd3_tone_db are the same window's third harmonic"
 	signoff sim $(CONFIG) model --corner $(CORNER) --at narrow=$(NARROW)
 
 # DATASHEET

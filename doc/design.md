@@ -99,9 +99,12 @@ extraction adds 5.2 fF between comp and out (33 fF with the earlier full metal4 
 and inn see 13.30 and 13.35 fF to their neighbours. XMz and XMzr each have their own deep n-well, with the ring on VDD and the
 p-well tied to the device's source. In the bias the main resistor and the trim segments lie side
 by side as parallel strips with a dummy strip at each end, and the output sink legs are matched
-in one row. The bias is 104 x 99 um and the op-amp 50 x 45 um. The extracted wiring adds
-about 0.53 pF to the bias and 0.29 pF to the op-amp. The op-amp's GBW falls 5 to 6% on
-extraction, mostly from 33 fF between comp and out, and its phase margin does not move.
+in one row. The bias is 155 x 244 um, most of it the eleven 1.8 pF MIM capacitors of the
+reference, and the op-amp 72 x 44 um. The extracted wiring adds about 1.9 pF to the bias and
+0.38 pF to the op-amp (sum of the extracted netlists' capacitors in the sign-off run). On
+extraction the op-amp's GBW falls about 2.5% (35.5 against 36.4 MHz at tt, wide) and its worst
+phase margin 1.6 degrees (61.0 against 62.7 degrees at ff, wide, -40 C), now that the comp-out
+coupling is the 5.2 fF of the strap.
 
 ![Drawn core: bias (left) and op-amp (right)](core_layout.png)
 
@@ -126,6 +129,23 @@ The start-up row is judged at the code that the trim search picks for the proces
 assumes that the TRIM pins hold the trimmed code from power-up. At code 1000 the bias starts
 at every corner, but at ff, 85 C and 1.98 V it ends 37.8% above target (wide), outside the
 row's 30% window.
+
+## Reference
+
+VREF and VREFA come from the bias block. Four copies of the core's pfet push about 10 uA through
+a diode-connected nfet (40/1) and five res_high_po strips of the main resistor's unit, so the
+strips' top sits at 0.23 to 0.35 V over the corners and follows a ratio of resistors. The diode's
+node vref_g, held by 3.6 pF, drives four nfet follower legs, each a copy of the diode at its
+current, so VREF sits at the strips' level with the body effect cancelled. Each leg has its own
+10 uA sink; the narrow mode opens two legs with their sinks. VREF carries 7.2 pF. A fifth copy
+on vref_g with its own sink drives VREFA and another 7.2 pF.
+
+The resets draw charge from VREF that follows the signal. An open follower returns to rest once
+each reset's kick has decayed, so the level that the resets sample at the end of a phase stays
+put (vref_phase_end, at most 1 mV after a 0.7 pC reset). VREFA sees neither these kicks nor the
+op-amp inputs' own, because it is a separate leg, and it matches VREF within 0.2 mV. The core's
+noise reaches both through vref_g and cancels in the charge transfer. What is left, VREFA against
+VREF, is the legs' own noise, about 140 nV/rtHz at 1 kHz, which the model adds to the op-amp's.
 
 ## Model
 

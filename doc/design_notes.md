@@ -161,6 +161,10 @@ Each entry is a failure seen in a simulation, with its cause and the fix that wa
   filter: mirror 8/2 with pair 32/0.5 (255 nV/rtHz at 1 kHz, 70.7 degrees at ff, narrow, -40 C);
   mirror 8/4 with pair 32/0.5 (171 nV/rtHz, but GBW 27.9 MHz at ss, -40 C); mirror 6/4 of the
   pair's area (149 nV/rtHz, but XM2 only 0.11 V above saturation at ff, 85 C, wide).
+- The op-amp's own .noise at tt reads about 150 nV/rtHz at 1 kHz and 14 nV/rtHz at 1 MHz (model
+  bench). By the noise breakdown of the same run, flicker is about a tenth of the op-amp's own
+  noise power in the model's band, under the third at which chopping op-amp 1 or moving the
+  damping to integrator 2 was to be weighed, so neither was built.
 
 ## VREF follower ran at a quarter density in the narrow mode
 - Seen: the first VREF buffer, one follower with switched sink legs, rose by 50 to 60 mV in the
