@@ -63,6 +63,14 @@ namespace eval sheet {
         gbw2_mhz     {Op-amp GBW with integrator 2's load, fed to the model}
         hd3_model_db {Third harmonic at fc, model, same window as the transistors}
         hd3_tone_db  {Third harmonic at fc, transistors}
+        ref_nv_rthz_1khz {VREFA against VREF, noise density at 1 kHz (.noise)}
+        ref_nv_rthz_1mhz {VREFA against VREF, noise density at 1 MHz (.noise)}
+        sndr_db_seed1 {SNDR, noise seed 1}
+        sndr_db_seed2 {SNDR, noise seed 2}
+        sndr_db_seed3 {SNDR, noise seed 3}
+        tone_gain_fc_db {Transistors' gain at fc over the model's window}
+        window_gain_fc_db {Model's gain at fc over the same window}
+        gain_fc_db {Model's gain at fc in steady state}
     }
     variable model_required {err_db model_agree sndr_db sndr}
 }
@@ -498,7 +506,7 @@ proc sheet::model_figures {folder rows} {
 
 proc sheet::unit_of {name} {
     foreach {suffix unit} {
-        _db dB _mhz MHz _khz kHz _hz Hz _v_us V/us _nv_rthz nV/rtHz _uv_rthz uV/rtHz _v_rthz V/rtHz
+        _nv_rthz_1khz nV/rtHz _nv_rthz_1mhz nV/rtHz _db_seed1 dB _db_seed2 dB _db_seed3 dB _db dB _mhz MHz _khz kHz _hz Hz _v_us V/us _nv_rthz nV/rtHz _uv_rthz uV/rtHz _v_rthz V/rtHz
         _ff fF _pf pF _pct % _mv mV _uv uV _v V _us us _ns ns _mw mW _uw uW
     } {
         if {[string match *$suffix [string tolower $name]]} {return $unit}
@@ -578,7 +586,8 @@ proc sheet::model_section {figures rows} {
     lappend text "## Noise and SNDR" ""
     lappend text "Noise is not simulated by ngspice in a clocked circuit, so every noise figure comes from the" \
         "real-number model in Icarus. The model adds the kT/C of each switched capacitor and the op-amp's" \
-        "white and flicker noise, whose densities are taken from a .noise run of the corner's op-amp. Its" \
+        "white and flicker noise, whose densities are taken from a .noise run of the corner's op-amp," \
+        "with the noise of VREFA against VREF added in power (the reference's common noise cancels). Its" \
         "distortion comes from the op-amp's DC gain over the output swing alone. These figures are" \
         "estimates."
     set typical [lmap run $figures {expr {[dict get $run corner] eq "tt" ? $run : [continue]}}]
@@ -671,8 +680,9 @@ proc sheet::document {runs options} {
         "sub-GHz narrowband receiver. Its -3 dB corner sits at fs/20: 200 kHz from a 4 MHz clock in the" \
         "wide mode and 50 kHz from 1 MHz in the narrow mode, where the op-amp bias is cut fourfold. Two" \
         "stray-insensitive integrators form an LDI loop with Butterworth damping (Q of 0.707) and 0 dB DC" \
-        "gain. The signal is referred to a 0.6 V ground (VCM) from outside, and the op-amp inputs sit at" \
-        "VSS. The Miller nulling resistor of each op-amp is a triode nfet whose gate follows a replica of" \
+        "gain. The signal is referred to a 0.6 V ground (VCM) from outside, and the op-amp inputs and the" \
+        "resets of their capacitor plates sit on VREF, about 0.23 to 0.35 V, made on chip. The Miller" \
+        "nulling resistor of each op-amp is a triode nfet whose gate follows a replica of" \
         "the second stage, so one compensation serves both speeds at every corner." ""
 
     lappend text "## Pins" ""

@@ -7,7 +7,8 @@ Status is as of the last full ``signoff run`` of signoff/dulbq.toml and signoff/
 the bias and the op-amp drawn and extracted and every other block on its schematic. N1 is a
 later case found by reading the plan against the locked start-up row. R12 to R22 come from the
 second review of the first-cut circuit and of the plan for the drawn core, the model and the
-control logic.
+control logic, R23 to R41 from the third review and the review of the plan beyond the table,
+and V1 to V5 from the review of the built reference above VSS.
 
 .. list-table::
    :header-rows: 1
@@ -424,15 +425,15 @@ come from the sign-off runs named in the README unless a run is named here.
        made in the bias block. The pair has its own n-well on its tail.
      - switch_stress and switch_forward at every corner and mode; the bond-wire tone runs of
        make crossings; tail_headroom (opamp_ac's tail_vsd_v, at least 0.15 V).
-     - @R23@
+     - Closed for the summing nodes: switch_forward 0.129 V at worst, 0.119 V in the bond-wire runs, tail VSD 0.258 V at ss, -40 C. switch_stress stays open at 1.996 V from the clock outputs (R24).
    * - R24
      - p1 reaches 2.000 V at ff, -40 C, 1.98 V, and 16 to 27 mV above VDD at the three corners,
        because the driver's rising input couples through its gate-drain capacitance.
      - Serious
-     - @R24FIX@
+     - Rearranging the drivers (a switching window that pulls each output towards the other rail) met it, but cost 0.068 mW at tt, wide and three times the whole-filter simulation time, and was not kept (design notes).
      - clock_peak (tone bench, highest clock output as a share of VDD, at most 100%) and
        switch_stress at every corner and mode.
-     - @R24@
+     - Open, listed with switch_stress in signoff/pending: clock_peak reads 100.8 to 101.7% of VDD.
    * - R25
      - The SNDR is set by op-amp 1's sampled white noise and the mirror's flicker: 56.6 dB wide
        and 56.8 dB narrow at tt in the model.
@@ -442,7 +443,7 @@ come from the sign-off runs named in the README unless a run is named here.
        common to VREF and VREFA (see R37).
      - The model bench's sndr_db, the worst of three seeds, at every corner and mode; the
        op-amp's .noise at 1 kHz and 1 MHz in the datasheet.
-     - @R25@
+     - SNDR 59.7 to 62.7 dB over the corners and modes (60.6 dB narrow and 61.5 dB wide at tt), against the plan's aim of 62 dB; the stretch row misses at ff and ss, narrow. Op-amp noise 149 nV/rtHz at 1 kHz, 13.6 nV/rtHz at 1 MHz at tt, wide.
    * - R26
      - Swapping two of the pair's fingers leaves DRC, LVS and every row unchanged, so nothing
        checked the common centroid.
@@ -503,7 +504,7 @@ come from the sign-off runs named in the README unless a run is named here.
        run with integrator 2's load (gbw2_mhz). The trim step, current exponent, phase gap and
        summing-node parasitic stay typed in the model.
      - model-hd3 and model-icarus-7 tcltests; the model bench.
-     - @R32@
+     - Closed: hd3 -56.2 dB (model) against -55.2 dB (transistors) at tt, wide; gbw2 37.3 against 36.3 MHz.
    * - R33
      - The README cited earlier run times; the port timing left out what the flow assumes.
      - Minor
@@ -516,7 +517,7 @@ come from the sign-off runs named in the README unless a run is named here.
      - Minor
      - With r1 and r2 reset to VREF, their dips stay above VSS.
      - switch_forward.
-     - @R34@
+     - Closed: switch_forward met at every corner.
    * - R35
      - The model's SNDR moved by 0.4 dB between seeds; datasheet.test left files behind.
      - Minor
@@ -542,7 +543,7 @@ come from the sign-off runs named in the README unless a run is named here.
        plan had it, kept the resets' kicks, whose average follows the signal (design notes).
      - settle, settle_falling and settle_narrow; vref_phase_end (vref bench, at most 1 mV at
        the end of every phase after a 0.7 pC reset); model_agree.
-     - @R37@
+     - Closed: settle 72.0 ns, falling 69.4 ns, narrow 322.8 ns at ss; VREF within 0.34 mV at every phase end; model_agree 0.0094 dB.
    * - R38
      - The fully differential version would put CI at 45 to 58 minutes; response.sp still
        stepped at 1 ns.
@@ -551,7 +552,7 @@ come from the sign-off runs named in the README unless a run is named here.
        settle.sp at a thousandth); records hold whole periods. Each new bench was timed at one
        corner before it joined CI.
      - CI's wall time in the closing record of each change.
-     - @R38@
+     - The clean-clone CI of this change took 2233 s on 8 cores, with four tone runs of the crossings beside it for its first 20 minutes. Its spec took 1818 s and its faults 399 s; the whole-filter benches take most of it (response 58, tone 60, settle 57, model 23 core-minutes, run folders' times).
    * - R39
      - A common-mode loop through the second stages' PMOS loads would have a unity gain of about
        GBW/185.
@@ -566,14 +567,14 @@ come from the sign-off runs named in the README unless a run is named here.
      - Minor
      - Cc doubled, with the tail and the second stage scaled together.
      - The model bench's slew_v_us; settle.
-     - @R40@
+     - Closed: slew 28.7 V/us at tt, wide in the model bench (19.0 V/us at ss by the op-amp's block runs).
    * - R41
      - A stiffer driver moved the overshoot by under 1 mV; slower pre-driver edges ate the early
        phases' lead.
      - Minor
-     - @R41FIX@
+     - As R24.
      - clock_peak; the settle bench at ff, -40 C (its 2% step guard sees a lost lead).
-     - @R41@
+     - Open, as R24.
 
 Review of the reference above VSS
 ---------------------------------
@@ -603,7 +604,7 @@ settle bench at ss.
      - Not fixed. The core's pfet mirrors and XM43 need cascodes, or the generator a
        supply-independent leg. Both change the drawn bias.
      - vref_supply and vrefa_supply (vref bench, reported). No whole-filter supply row yet.
-     - @V1@
+     - Open, listed in signoff/pending (vref_supply_rejection).
    * - V2
      - Narrow-mode power at tt is 0.296 mW against the plan's 0.28 mW (wide 0.956 mW against
        1.0 mW). The reference takes 40 uA of it in the narrow mode.
@@ -611,7 +612,7 @@ settle bench at ss.
      - Not fixed. The generator and the replica could run at a quarter of their current in the
        narrow mode at the same density.
      - power_narrow (locked limit 0.7 mW, met).
-     - @V2@
+     - Open, listed in signoff/pending (power_narrow_budget).
    * - V3
      - At the code that the trim search picks at ff (1101), VREFA falls from 0.241 to 0.199 V
        at -40 C, narrow, because the trim moves the core resistor but not VREF's, and the lowest
@@ -627,7 +628,7 @@ settle bench at ss.
      - Serious
      - The clock drivers (R24, R41).
      - clock_peak, switch_stress.
-     - @V4@
+     - Open, listed with switch_stress in signoff/pending.
    * - V5
      - The nulling gate reads 1.466 V at ss fets with res low, -40 C, 1.62 V against its
        1.45 V budget, with the replica source still saturated (same as D2).

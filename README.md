@@ -25,48 +25,54 @@ keep their headroom and no summing node is pulled below VSS.
 
 ## Results
 
-From `signoff run signoff/dulbq.toml` and `signoff run signoff/core.toml` in the `make test` of
-2026-12-25 (reports of 18:49 and 18:30 UTC, each run's spec/table.md and spec/values.csv). The bias and both op-amps are drawn in Magic and simulated
-from their extracted netlists in every row; the switches, clock generator and capacitor arrays
-are schematics with junction areas and estimated wire loads. "Extracted core" marks rows whose
-bench holds only the bias and op-amps, "extracted core in the filter" rows that also hold the
-schematic blocks. Worst value over the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap
-high) and ff (1.98 V, 85 C, res and cap low), both modes and the listed temperatures.
+From `signoff run signoff/dulbq.toml` and `signoff run signoff/core.toml` in the `.ci/run` of a
+clean clone of commit d6e92dc on 2026-12-26 (reports of 04:23 and 03:47 UTC, each run's
+spec/table.md and spec/values.csv). The bias, with its VREF generator, and both op-amps are
+drawn in Magic and simulated from their extracted netlists in every row; the switches, clock
+generator and capacitor arrays are schematics with junction areas and estimated wire loads.
+"Extracted core" marks rows whose bench holds only the bias and op-amps, "extracted core in the
+filter" rows that also hold the schematic blocks. Worst value over the corners tt (1.8 V, 27 C),
+ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low), both modes and the
+listed temperatures.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Gain at fs/20, 0.5 Vpp | -3.4 to -2.6 dB | -3.035 dB | ff, wide | extracted core in the filter |
-| Gain at fc/4 (passband, tt) | -0.3 to 0.3 dB | -0.019 dB | tt, both modes | extracted core in the filter |
-| Gain at 4 fc (stopband) | at most -20 dB | -23.08 dB | ss, narrow | extracted core in the filter |
-| Op-amp DC gain | at least 66 dB | 72.3 dB | ss, wide, 85 C | extracted core |
-| Phase margin, worse of both phases | at least 55 deg | 62.8 deg | ff, narrow, -40 C | extracted core |
-| Phase margin of the drawn core (core_pm) | at least 55 deg | 62.8 deg | ff, narrow, -40 C | extracted core |
-| Integrator settling to 0.1% of 0.4 V, rising | at most 110 ns | 88.2 ns | ss, -40 C | extracted core in the filter |
-| Settling, falling step (own row) | at most 110 ns | 59.2 ns | ss, -40 C | extracted core in the filter |
-| Settling, narrow mode at 1 MHz, both steps (own row) | at most 440 ns | 337.3 ns | ss, rising, -40 C | extracted core in the filter |
+| Gain at fs/20, 0.5 Vpp | -3.4 to -2.6 dB | -3.031 dB | ff, narrow | extracted core in the filter |
+| Gain at fc/4 (passband, tt) | -0.3 to 0.3 dB | -0.017 dB | tt, both modes | extracted core in the filter |
+| Gain at 4 fc (stopband) | at most -20 dB | -23.05 dB | ss, narrow | extracted core in the filter |
+| Op-amp DC gain | at least 66 dB | 74.8 dB | ff, wide, 85 C | extracted core |
+| Phase margin, worse of both phases | at least 55 deg | 61.0 deg | ff, wide, -40 C | extracted core |
+| Phase margin of the drawn core (core_pm) | at least 55 deg | 61.0 deg | ff, wide, -40 C | extracted core |
+| Integrator settling to 0.1% of 0.4 V, rising | at most 110 ns | 72.0 ns | ss, -40 C | extracted core in the filter |
+| Settling, falling step (own row) | at most 110 ns | 69.4 ns | ss, 85 C | extracted core in the filter |
+| Settling, narrow mode at 1 MHz, both steps (own row) | at most 440 ns | 322.8 ns | ss, rising, -40 C | extracted core in the filter |
 | Bias error after trim | at most 5% | 3.2% | ff, 1.62 V | extracted core |
 | Bias spread before trim (reported) | none | -14.1% to +21.9% | ss, ff | extracted core |
-| Bias drift, -40 to 85 C (reported) | none | -17.4% | ss, 1.62 V | extracted core |
-| Op-amp offset sigma, 30 samples | at most 5 mV | 3.62 mV | tt | extracted core |
-| Power, wide | at most 2.5 mW | 0.564 mW | tt | extracted core in the filter |
-| Power, narrow | at most 0.7 mW | 0.153 mW | tt | extracted core in the filter |
-| Start-up after a 10 us ramp | at most 10 us | 0.41 us | ss, narrow | extracted core |
-| Switch stress, any two terminals (own row) | at most 1.98 V | 2.157 V, unmet | ff, narrow | extracted core in the filter |
-| Switch junction forward bias (own row) | at most 0.2 V | 0.195 V | tt, wide | extracted core in the filter |
-| Model against transistors, gain at fc | at most 0.25 dB | 0.0025 dB | tt and ff, wide | model against the extracted core in the filter |
-| SNDR at 0.5 Vpp, DC to fc (stretch) | at least 60 dB | 55.7 dB, unmet | ff, wide | model (estimate) |
+| Bias drift, -40 to 85 C (reported) | none | -17.4% | ss | extracted core |
+| Op-amp offset sigma, 30 samples | at most 5 mV | 1.71 mV | tt | extracted core |
+| Power, wide | at most 2.5 mW | 0.956 mW | tt | extracted core in the filter |
+| Power, narrow | at most 0.7 mW | 0.296 mW | tt | extracted core in the filter |
+| Start-up after a 10 us ramp | at most 10 us | 3.22 us | ss, narrow | extracted core |
+| Switch stress, any two terminals (own row) | at most 1.98 V | 1.996 V, unmet | ff | extracted core in the filter |
+| Switch junction forward bias (own row) | at most 0.2 V | 0.129 V | ff, narrow | extracted core in the filter |
+| Op-amp tail VSD (own row) | at least 0.15 V | 0.258 V | ss, wide, -40 C | extracted core |
+| Op-amp junction forward bias (own row) | at most 0.2 V | 0 V | every corner | extracted core |
+| VREF error at the end of a phase after a 0.7 pC reset (own row) | at most 1 mV | 0.34 mV | tt, wide | extracted core in the filter |
+| Model against transistors, gain at fc | at most 0.25 dB | 0.0094 dB | tt, wide | model against the extracted core in the filter |
+| SNDR at 0.5 Vpp, DC to fc, worst of 3 seeds (stretch) | at least 60 dB | 59.7 dB, unmet | ff, narrow | model (estimate) |
 | Control logic bench | 0 failures | 0 | | logic, Icarus |
 | Control logic flow | 0 violations, slack at least 0 | 0, 0.249 ns | fast corner, hold | logic, OpenROAD |
 | DRC, LVS of bias and op-amp | 0 errors, match | 0 errors, match | | drawn core |
 
-The switch stress row misses because the summing node still dips below VSS at the start of phase
-1 and the bootstrapped switches' internal nodes sit 11 to 16 mV above VDD at ff (design notes,
-three recorded attempts). The SNDR is a stretch row that gates nothing. The op-amps' flicker noise
-sets it, and the figure is an estimate from .noise. Rows not met are listed in signoff/pending,
-which the tests print. doc/datasheet.md gives every row over the corners, the pins, the control
-register and the model's figures. The crossings outside CI are in doc/crossings.md (make crossings
-of 2026-12-25), where switch_forward misses by 2 mV at tt with bond wires (listed in
-signoff/pending) and the trim holds 5% in every mismatch sample.
+The switch stress row misses by 16 mV at ff because the clock drivers' outputs couple above VDD
+on their falling edges (design notes, clock drivers overshoot VDD). The summing nodes no longer
+dip below VSS. The SNDR is a stretch row that gates nothing, and the figure is an estimate from
+.noise. Rows and targets not met are listed in signoff/pending, which the tests print, with the
+reference's supply rejection and the narrow mode's power against the plan's 0.28 mW. The
+fully differential version is not built yet and is listed there too. doc/datasheet.md gives
+every row over the corners, the reported figures (VOUT's step at the start of phase 1, the
+mode-change error, VREF's recovery and supply move), the pins, the control register and the
+model's figures.
 
 ## Use
 
