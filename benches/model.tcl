@@ -58,6 +58,24 @@ append deck "let cunit_ff = 1e15*imag(-i(vunit))/(2*pi*1e6)\nprint cunit_ff\n.en
 if {[catch {model::figure [spice unit $deck] cunit_ff 100 1000} cunit_ff]} {fail $cunit_ff}
 set cunit [expr {$cunit_ff * 1e-15}]
 
+# OPEN LOOP
+# The op-amp's loop is opened in series at inn, loaded by cf, cin and cout. The servo rests the
+# output at VCM with a 1e9 s time constant that keeps it out of the AC result.
+proc open_loop {inp ib} {
+    return [string map [list @INP $inp @IB $ib] {
+Xop vdd 0 @INP inn out @IB opamp
+Cfb out sum {cf}
+Cin sum 0 {cin+cpar}
+Cout out 0 {cout}
+Rsum sum 0 1e12
+Gservo 0 hold out cm 1m
+Rhold hold 0 1meg
+Chold hold 0 1k
+Eservo servo sum hold 0 1
+Vinject inn servo dc 0 ac 1
+}]
+}
+
 # OP-AMP BLOCK RUNS
 # Both op-amps hang on one bias block. The first runs in opamp_ac's open loop with integrator 1's
 # integrating load, for the gain and the input-referred noise. The second is integrator 1 in its
@@ -68,7 +86,7 @@ set step_out 0.6
 set step_in [expr {$step_out * ([dict get $caps ci1] + [dict get $caps cd]) / ([dict get $caps ca] + [dict get $caps cb])}]
 set deck "* model bench: op-amp gain, noise and slew with integrator 1's load\n$header\n$netlist\n"
 append deck ".include [file join $root benches pins.spice]\n"
-append deck [string map [list @CUNIT $cunit @CI1 [dict get $caps ci1] @CD [dict get $caps cd] \
+append deck [string map [list @OPEN_LOOP1@ [open_loop quiet ib1] @CUNIT $cunit @CI1 [dict get $caps ci1] @CD [dict get $caps cd] \
     @CA [dict get $caps ca] @CB [dict get $caps cb] @CC [dict get $caps cc] @EDGE $edge \
     @UP [expr {$edge + $hold}] @STEP $step_in] {
 .param cunit=@CUNIT cpar=0.1p cwire=0.05p cv1=1p
@@ -86,17 +104,7 @@ Vcm cm 0 0.6
 * charge transfer, all but VREFA against VREF, which is run on its own below.
 Rquiet vrefa quiet 1meg
 Cquiet quiet 0 1
-Xop vdd 0 quiet inn out ib1 opamp
-Cfb out sum {cf}
-Cin sum 0 {cin+cpar}
-Cout out 0 {cout}
-Rsum sum 0 1e12
-Gservo 0 hold out cm 1m
-Rhold hold 0 1meg
-Chold hold 0 1k
-Eservo servo sum hold 0 1
-Vinject inn servo dc 0 ac 1
-
+@OPEN_LOOP1@
 * INTEGRATING PHASE
 * The summing node's DC comes through 10 Gohm from a servo that rests the output at 0.9 V and
 * stays put during the steps.
@@ -153,7 +161,7 @@ if {[catch {
 # Its own open loop with integrator 2's integrating load, for its GBW.
 set deck "* model bench: op-amp GBW with integrator 2's load\n$header\n$netlist\n"
 append deck ".include [file join $root benches pins.spice]\n"
-append deck [string map [list @CUNIT $cunit @CI2 [dict get $caps ci2] @CC [dict get $caps cc]] {
+append deck [string map [list @OPEN_LOOP2@ [open_loop vrefa ib2] @CUNIT $cunit @CI2 [dict get $caps ci2] @CC [dict get $caps cc]] {
 .param cunit=@CUNIT cpar=0.1p cwire=0.05p
 .param cf={@CI2*cunit} cin={@CC*cunit} cout={1p+cwire}
 
@@ -161,17 +169,7 @@ Vdd vdd 0 {vdd}
 Xpins narrow trim3 trim2 trim1 trim0 reset_pins level={narrow} supply={vdd}
 Xbias vdd 0 narrow trim3 trim2 trim1 trim0 ib1 ib2 vref vrefa bias
 Vcm cm 0 0.6
-Xop vdd 0 vrefa inn out ib2 opamp
-Cfb out sum {cf}
-Cin sum 0 {cin+cpar}
-Cout out 0 {cout}
-Rsum sum 0 1e12
-Gservo 0 hold out cm 1m
-Rhold hold 0 1meg
-Chold hold 0 1k
-Eservo servo sum hold 0 1
-Vinject inn servo dc 0 ac 1
-}]
+@OPEN_LOOP2@}]
 append deck ".control\nset num_threads=1\nop\nac dec 40 1 1g\nlet gbw2_hz = 1e30\n"
 append deck "let gain = db(v(out)/v(inn))\nmeas ac gbw2_hz when gain=0 fall=1\n"
 append deck "if gbw2_hz < 1e29\n  print gbw2_hz\nend\n.endc\n.end\n"
