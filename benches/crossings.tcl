@@ -4,7 +4,8 @@ namespace eval crossings {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable config benches/crossings.toml
     variable scratch build/crossings
-    variable cores 3
+    # CROSSINGS_CORES raises the budget on a machine with nothing else to run.
+    variable cores [expr {[info exists ::env(CROSSINGS_CORES)] ? $::env(CROSSINGS_CORES) : 3}]
     variable finished 0
     variable records {}
 }
@@ -448,7 +449,7 @@ proc crossings::document {records seconds} {
         that run."]
     append text "\n## How the runs are made\n\n"
     append text [wrap "`make crossings` runs benches/crossings.tcl, which starts one `signoff sim` for each\
-        bench and crossing on benches/crossings.toml, with at most 3 cores busy and one ngspice thread\
+        bench and crossing on benches/crossings.toml, with at most $crossings::cores cores busy and one ngspice thread\
         a run. That configuration includes signoff/dulbq.toml and adds the crossing corners and two\
         mismatch rows, so every figure below is held to the same row as in CI, the specification's or\
         the project's own. Each run keeps\
@@ -491,7 +492,7 @@ proc crossings::document {records seconds} {
 
     append text "\n## Outcome\n\n"
     append text [wrap [format "The last run made %d figures in %d runs and took %.1f minutes of wall time on\
-        3 cores. The Circuit column gives the drawn core (bias and op-amp) of each signoff run, here\
+        $crossings::cores cores. The Circuit column gives the drawn core (bias and op-amp) of each signoff run, here\
         %s. Every other cell ran from its schematic, as did the switch deck." $figures [llength $records] [expr {$seconds / 60.0}] \
         [join $states " or "]]]
     append text \n
