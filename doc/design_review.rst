@@ -552,7 +552,7 @@ come from the sign-off runs named in the README unless a run is named here.
        settle.sp at a thousandth); records hold whole periods. Each new bench was timed at one
        corner before it joined CI.
      - CI's wall time in the closing record of each change.
-     - The clean-clone CI of this change took 2233 s on 8 cores, with four tone runs of the crossings beside it for its first 20 minutes. Its spec took 1818 s and its faults 399 s; the whole-filter benches take most of it (response 58, tone 60, settle 57, model 23 core-minutes, run folders' times).
+     - The clean-clone CI of this change took 1881 s on 8 cores with nothing else running (spec 1481 s, faults 390 s), over the 30 minutes it aims at. The whole-filter benches take most of it (response 58, tone 60, settle 57, model 23 core-minutes in an earlier clean-clone run, from its run folders' times).
    * - R39
      - A common-mode loop through the second stages' PMOS loads would have a unity gain of about
        GBW/185.

@@ -26,8 +26,8 @@ keep their headroom and no summing node is pulled below VSS.
 ## Results
 
 From `signoff run signoff/dulbq.toml` and `signoff run signoff/core.toml` in the `.ci/run` of a
-clean clone of commit d6e92dc on 2026-12-26 (reports of 04:23 and 03:47 UTC, each run's
-spec/table.md and spec/values.csv). The bias, with its VREF generator, and both op-amps are
+clean clone of commit 86158b9 on 2026-12-26 (reports of 05:10 and 04:40 UTC, each run's
+spec/table.md and spec/values.csv; that run took 1881 s on 8 cores). The bias, with its VREF generator, and both op-amps are
 drawn in Magic and simulated from their extracted netlists in every row; the switches, clock
 generator and capacitor arrays are schematics with junction areas and estimated wire loads.
 "Extracted core" marks rows whose bench holds only the bias and op-amps, "extracted core in the
@@ -90,7 +90,7 @@ make test                       # tcltests, signoff run on every configuration, 
 ```
 make layout                     # bias and op-amp drawn by layout/core.tcl into build/layout
 make lvs                        # signoff extract: LVS of both cells, extracted netlists in build/extracted
-make crossings                  # each block's shortest bench at the crossings, into doc/crossings.md (about an hour on 3 cores)
+make crossings                  # each block's shortest bench at the crossings, into doc/crossings.md (3 cores, or CROSSINGS_CORES)
 ```
 
 CORNER is tt, ss or ff and MODE is fast (wide, 4 MHz) or slow (narrow, 1 MHz). Every target

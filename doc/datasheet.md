@@ -63,8 +63,8 @@ rising edge of SCK and SDI held until 10 ns after SCK falls. A faster port is no
 
 | Configuration | signoff version | Date of the run | Verdict |
 |---|---|---|---|
-| dulbq | 1.6c | 2026-12-26 04:23 UTC | OPEN |
-| core | 1.6c | 2026-12-26 03:47 UTC | PASS |
+| dulbq | 1.6c | 2026-12-26 05:10 UTC | OPEN |
+| core | 1.6c | 2026-12-26 04:40 UTC | PASS |
 
 The date is the time at which the run wrote its report. Each figure names its source:
 
@@ -212,7 +212,7 @@ row shows to be harmless (mode_change bench, the settle bench's circuit and step
 ## Drawn core
 
 The bias with its trim ladder and the op-amp are drawn in Magic and extracted. From the
-core run of 2026-12-26 03:47 UTC:
+core run of 2026-12-26 04:40 UTC:
 
 | Cell | Area (um2) | Extracted wiring (fF) | DRC | LVS |
 |---|---|---|---|---|
@@ -228,7 +228,7 @@ The response in both modes, from the model's sweep (model):
 ![Response over frequency, both modes, model](response.png)
 
 The corner tone at tt in the wide mode, from the dulbq run of
-2026-12-26 04:23 UTC (extracted core in the filter):
+2026-12-26 05:10 UTC (extracted core in the filter):
 
 ![Corner tone, tt, wide mode, extracted core in the filter](tone_tt_wide.png)
 
