@@ -72,7 +72,9 @@ reference's supply rejection and the narrow mode's power against the plan's 0.28
 fully differential version is not built yet and is listed there too. doc/datasheet.md gives
 every row over the corners, the reported figures (VOUT's step at the start of phase 1, the
 mode-change error, VREF's recovery and supply move), the pins, the control register and the
-model's figures.
+model's figures. The crossings outside CI are in doc/crossings.md (make crossings of
+2026-12-26, on this circuit): every figure is met but switch_stress at ff fets with res and cap
+high (2.005 V), from the same clock edges, and switch_forward holds 0.119 V with bond wires.
 
 ## Use
 

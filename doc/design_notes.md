@@ -103,6 +103,9 @@ Each entry is a failure seen in a simulation, with its cause and the fix that wa
 - In `make crossings` of 2026-12-25 switch_forward reads 0.2021 V (wide) and 0.2017 V (narrow)
   at tt with bond wires in VDD and VSS, just over its 0.2 V, and switch_stress 2.169 V at ff with
   res and cap high. Both are listed in signoff/pending.
+- In `make crossings` of 2026-12-26 (8 cores, after the reference moved) switch_forward reads at
+  most 0.119 V with bond wires at tt and ss, and switch_stress 2.005 V at ff fets with res and cap
+  high, 1.98 V, 85 C, again from the clock outputs.
 - Attempt 4, kept: the op-amps' inputs and the resets of r1 and r2 moved to VREF (section below).
   In the sign-off run of that change the summing nodes stay above VSS, switch_forward reads
   0.1285 V at worst, and switch_stress 1.9963 V at ff, which now comes from the clock outputs
