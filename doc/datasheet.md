@@ -145,7 +145,7 @@ together.
 These rows are not met, with their worst figure and the reason:
 
 - SNDR, 0.5 Vpp near fc/5, DC to fc (estimate) (sndr): worst 59.69 dB at ff narrow=1, against at least 60. A stretch row, which gates nothing.
-- Switch stress, any two terminals (switch_stress): worst 1.9963 V at ff narrow=0, against at most 1.98. Worst 1.9963 V at ff (1.98 V limit; met at tt and ss), now from the clock outputs: p1 and p2 rise 16 mV above VDD at ff when their driver's input edge couples through its gate-drain capacitance, and the transmission gates' nfets see that against VSS. The summing nodes stay above VSS since the op-amps moved to VREF. Recorded attempts (design notes, clock drivers overshoot VDD): a stiffer driver pfet, slower pre-driver edges, make-before-break drivers, and a switching window that pulls every output towards the other rail, which met the row but cost 0.068 mW at tt, wide and three times the simulation time of every whole-filter bench, and was not kept.
+- Switch stress, any two terminals (switch_stress): worst 1.9963 V at ff narrow=0, against at most 1.98. Worst 1.9963 V at ff (1.98 V limit; met at tt and ss; 2.0053 V at the ff, res and cap high crossing of make crossings), now from the clock outputs: p1 and p2 rise 16 mV above VDD at ff when their driver's input edge couples through its gate-drain capacitance, and the transmission gates' nfets see that against VSS. The summing nodes stay above VSS since the op-amps moved to VREF. Recorded attempts (design notes, clock drivers overshoot VDD): a stiffer driver pfet, slower pre-driver edges, make-before-break drivers, and a switching window that pulls every output towards the other rail, which met the row but cost 0.068 mW at tt, wide and three times the simulation time of every whole-filter bench, and was not kept.
 
 ## Noise and SNDR
 
