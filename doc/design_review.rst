@@ -570,10 +570,10 @@ come from the sign-off runs named in the README unless a run is named here.
      - Closed: slew 28.7 V/us at tt, wide in the model bench (19.0 V/us at ss by the op-amp's block runs).
    * - R41
      - A stiffer driver moved the overshoot by under 1 mV; slower pre-driver edges ate the early
-       phases' lead.
+       phases' advance.
      - Minor
      - As R24.
-     - clock_peak; the settle bench at ff, -40 C (its 2% step guard sees a lost lead).
+     - clock_peak; the settle bench at ff, -40 C (its 2% step guard sees a lost advance).
      - Open, as R24.
 
 Review of the reference above VSS

@@ -239,13 +239,13 @@ Each entry is a failure seen in a simulation, with its cause and the fix that wa
   their own.
 - Attempts, each from that bench unless named:
   1. a stiffer driver pfet and wider bootstrapped-switch drivers: under 1 mV;
-  2. slower pre-driver edges: the early phases' lead fell to 1.03 ns at ff, -40 C;
+  2. slower pre-driver edges: the early phases' advance fell to 1.03 ns at ff, -40 C;
   3. make-before-break drivers, pfet and nfet gates split by a resistive link: 13.5 to 7.0 mV;
   4. weak cascoded pre-drivers from earlier chain taps: p1 at +2.7 mV, but p1eb still +12 to
-     +15 mV from the NAND, and the lead at ss, -40 C grew to 3.21 ns;
+     +15 mV from the NAND, and the advance at ss, -40 C grew to 3.21 ns;
   5. a switching window on every edge in which each output is pulled weakly towards the other
      rail, the gates reading the outputs through inverters, and a small standing bleed: every
-     output stays 0.4 to 1.3 mV under VDD at six corners, with the gap and the lead kept (2.6 to
+     output stays 0.4 to 1.3 mV under VDD at six corners, with the gap and the advance kept (2.6 to
      6.2 ns and 1.15 to 2.6 ns). In the filter at tt, wide it reads 99.96% and switch_stress
      1.812 V, but the generator grows from 52 to 157 devices and from about 6 to 36 to 52 uA at
      4 MHz, the filter from 0.956 to 1.024 mW (over the plan's 1.0 mW), and the whole-filter
