@@ -20,7 +20,9 @@ namespace eval sheet {
         startup         {Start-up after a 10 us supply ramp}
         bias_trim       {Bias error after trim, both supply ends}
         bias_spread     {Bias error at code 1000, before trim}
-        bias_drift      {Trimmed bias drift, -40 to 85 C}
+        bias_drift      {Trimmed bias drift, larger end of 27 to -40 C and 27 to 85 C}
+        bias_drift_cold {Trimmed bias drift, 27 to -40 C}
+        bias_drift_hot  {Trimmed bias drift, 27 to 85 C}
         switch_stress   {Switch stress, any two terminals}
         switch_forward  {Switch junction forward bias}
         clock_peak      {Highest clock output, share of VDD}
@@ -40,6 +42,10 @@ namespace eval sheet {
         flow_violations {Control register, routing and DRC violations}
         flow_slack      {Control register, worst slack}
     }
+
+    # Rows that the characteristics table places right after another row: the project's own rows
+    # for each end of the drift stand beside the drift row of the specification.
+    variable follows {bias_drift_cold bias_drift bias_drift_hot bias_drift_cold}
 
     # Benches whose circuit is the bias and op-amps alone, and benches that hold the whole filter
     variable core_benches {opamp_ac offset startup trim}
@@ -534,6 +540,37 @@ proc sheet::met_word {row} {
     return $text
 }
 
+# The rows in their run's order, except that a row named in follows comes right after the row that
+# it follows in the same configuration, and its own followers after it.
+proc sheet::placed {rows} {
+    variable follows
+    set leads {}
+    foreach row $rows {
+        set name [dict get $row name]
+        if {![dict exists $follows $name]} continue
+        set leader [dict get $follows $name]
+        foreach other $rows {
+            if {[dict get $other name] eq $leader && [dict get $other config] eq [dict get $row config]} {
+                dict lappend leads [dict get $row config]:$leader $row
+                break
+            }
+        }
+    }
+    set placed [concat {*}[dict values $leads]]
+    set order {}
+    foreach row $rows {
+        if {$row in $placed} continue
+        set queue [list $row]
+        while {[llength $queue]} {
+            set queue [lassign $queue current]
+            lappend order $current
+            set key [dict get $current config]:[dict get $current name]
+            if {[dict exists $leads $key]} {set queue [concat [dict get $leads $key] $queue]}
+        }
+    }
+    return $order
+}
+
 proc sheet::characteristics {rows} {
     set lines [list "| Parameter | Min | Typ | Max | Unit | Limit | Met | Source |" "|---|---|---|---|---|---|---|---|"]
     foreach row $rows {
@@ -710,8 +747,9 @@ proc sheet::document {runs options} {
         "CSB at the release of the reset leaves the register unknown until the next reset." ""
     lappend text "The filter meets its rows at code 1000, where the bias is untrimmed and lies as far from its" \
         "target as the row of the bias error at code 1000 gives, and drifts over temperature as the drift" \
-        "row gives. Writing the code that the trim search picks brings the bias within 5% of its target" \
-        "(bias trim rows), and it must be written again after every reset." ""
+        "rows give for each end of the range (27 to -40 C and 27 to 85 C). Writing the code that the trim" \
+        "search picks brings the bias within 5% of its target (bias trim rows), and it must be written" \
+        "again after every reset." ""
     lappend text "The control register's flow times the port with CSB rising at least 50 ns after the last" \
         "rising edge of SCK and SDI held until 10 ns after SCK falls. A faster port is not timed." ""
     lappend text {| Bit | Field | Reset | Function |} {|---|---|---|---|}
@@ -744,7 +782,7 @@ proc sheet::document {runs options} {
         "the worst of them is given. A row that the specification names at the typical corner alone reads" \
         "tt only under min and max. Met is the verdict of the sign-off run on the whole row, both modes" \
         "together." ""
-    lappend text [characteristics $all_rows]
+    lappend text [characteristics [placed $all_rows]]
     if {[llength $missed]} {
         lappend text "" "These rows are not met, with their worst figure and the reason:" "" {*}$missed
     }

@@ -123,9 +123,9 @@ and V1 to V5 from the review of the built reference above VSS.
        datasheet asks for the trimmed code after every reset. No centring of code 1000 meets
        both ends, because their ratio (1.383/0.709 = 1.95) exceeds that of the window
        (1.3/0.7 = 1.86).
-     - startup and trim at every corner (bias_drift reported). Start-up bench runs of a copy
-       with the code held at 1000 on the extracted core: +38.3% at ff, 85 C, 1.98 V and -29.1%
-       at ss, -40 C, 1.62 V (wide), +38.6% and -28.8% (narrow).
+     - startup and trim at every corner (bias_drift and its two ends reported). Start-up bench
+       runs of a copy with the code held at 1000 on the extracted core: +38.3% at ff, 85 C,
+       1.98 V and -29.1% at ss, -40 C, 1.62 V (wide), +38.6% and -28.8% (narrow).
      - Closed on the extracted core, with the reset code's spread stated in the datasheet.
 
 Review of the changes

@@ -148,6 +148,23 @@ test sheet-summary-7 {a row without a tt run says so} -body {
     dict get [lindex [sheet::summary {max 5} [entries {{{ss narrow=0} 1.0} {{ff narrow=0} 2.0}}]] 0] typ
 } -result {no tt run}
 
+# PLACEMENT
+proc placed_names {rows} {
+    lmap row [sheet::placed $rows] {list [dict get $row config] [dict get $row name]}
+}
+
+test sheet-placed-1 {each end of the drift follows the drift row, in its own configuration} -body {
+    placed_names [lmap {config name} {
+        dulbq bias_drift_hot dulbq bias_trim dulbq bias_drift dulbq offset dulbq bias_drift_cold
+    } {dict create config $config name $name}]
+} -result {{dulbq bias_trim} {dulbq bias_drift} {dulbq bias_drift_cold} {dulbq bias_drift_hot} {dulbq offset}}
+
+test sheet-placed-2 {a follower whose row is absent keeps its place} -body {
+    placed_names [lmap {config name} {
+        dulbq bias_drift_hot dulbq bias_trim other bias_drift dulbq bias_drift_cold
+    } {dict create config $config name $name}]
+} -result {{dulbq bias_trim} {other bias_drift} {dulbq bias_drift_cold} {dulbq bias_drift_hot}}
+
 test sheet-where-1 {a garbled place fails} -body {
     sheet::parse_where {narrow=0 tt} {values.csv line 2}
 } -returnCodes error -match glob -result {*values.csv line 2 has the place 'narrow=0 tt'}

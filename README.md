@@ -48,7 +48,8 @@ listed temperatures.
 | Settling, narrow mode at 1 MHz, both steps (own row) | at most 440 ns | 322.8 ns | ss, rising, -40 C | extracted core in the filter |
 | Bias error after trim | at most 5% | 3.2% | ff, 1.62 V | extracted core |
 | Bias spread before trim (reported) | none | -14.1% to +21.9% | ss, ff | extracted core |
-| Bias drift, -40 to 85 C (reported) | none | -17.4% | ss | extracted core |
+| Trimmed bias drift, 27 to -40 C (reported) | none | -17.4% to -16.5% | largest at ss, 1.62 V | extracted core |
+| Trimmed bias drift, 27 to 85 C (reported) | none | +13.7% to +14.4% | largest at ss, 1.62 V | extracted core |
 | Op-amp offset sigma, 30 samples | at most 5 mV | 1.71 mV | tt | extracted core |
 | Power, wide | at most 2.5 mW | 0.956 mW | tt | extracted core in the filter |
 | Power, narrow | at most 0.7 mW | 0.296 mW | tt | extracted core in the filter |
@@ -66,7 +67,8 @@ listed temperatures.
 
 The switch stress row misses by 16 mV at ff because the clock drivers' outputs couple above VDD
 on their falling edges (design notes, clock drivers overshoot VDD). The summing nodes no longer
-dip below VSS. The SNDR is a stretch row that gates nothing, and the figure is an estimate from
+dip below VSS. The specification's drift row (bias_drift) is the larger of the two drift ends, here the cold
+one, and the datasheet gives all three. The SNDR is a stretch row that gates nothing, and the figure is an estimate from
 .noise. Rows and targets not met are listed in signoff/pending, which the tests print, with the
 reference's supply rejection and the narrow mode's power against the plan's 0.28 mW. The
 fully differential version is not built yet and is listed there too. doc/datasheet.md gives
@@ -80,7 +82,7 @@ high (2.005 V), from the same clock edges, and switch_forward holds 0.119 V with
 
 ```
 make sim CORNER=ss MODE=fast    # whole filter on the corner tone: gain_fc_db and p_mw
-make trim CORNER=ff             # trim search at 27 C and 1.8 V, judged at both supply ends
+make trim CORNER=ff             # trim search at 27 C and 1.8 V, judged at both supply ends, drift to -40 and 85 C
 make switches                   # switch on-resistance at ss, 1.62 V, -40 and 85 C into doc/switches.md
 make model CORNER=ss MODE=fast  # model against the transistors: block runs, tone run, model gain and SNDR
 make logic                      # control register and model in Icarus, failures = N
