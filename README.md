@@ -26,8 +26,8 @@ keep their headroom and no summing node is pulled below VSS.
 ## Results
 
 From `signoff run signoff/dulbq.toml` and `signoff run signoff/core.toml` in the `.ci/run` of a
-clean clone of commit 86158b9 on 2026-12-26 (reports of 05:10 and 04:40 UTC, each run's
-spec/table.md and spec/values.csv; that run took 1881 s on 8 cores). The bias, with its VREF generator, and both op-amps are
+clean clone of commit 83fe301 on 2026-12-26 (reports of 17:52 and 16:35 UTC, each run's
+spec/table.md and spec/values.csv; that run took 4764 s on 8 cores). The bias, with its VREF generator, and both op-amps are
 drawn in Magic and simulated from their extracted netlists in every row; the switches, clock
 generator and capacitor arrays are schematics with junction areas and estimated wire loads.
 "Extracted core" marks rows whose bench holds only the bias and op-amps, "extracted core in the

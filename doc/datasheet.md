@@ -41,8 +41,9 @@ CSB at the release of the reset leaves the register unknown until the next reset
 
 The filter meets its rows at code 1000, where the bias is untrimmed and lies as far from its
 target as the row of the bias error at code 1000 gives, and drifts over temperature as the drift
-row gives. Writing the code that the trim search picks brings the bias within 5% of its target
-(bias trim rows), and it must be written again after every reset.
+rows give for each end of the range (27 to -40 C and 27 to 85 C). Writing the code that the trim
+search picks brings the bias within 5% of its target (bias trim rows), and it must be written
+again after every reset.
 
 The control register's flow times the port with CSB rising at least 50 ns after the last
 rising edge of SCK and SDI held until 10 ns after SCK falls. A faster port is not timed.
@@ -63,8 +64,8 @@ rising edge of SCK and SDI held until 10 ns after SCK falls. A faster port is no
 
 | Configuration | signoff version | Date of the run | Verdict |
 |---|---|---|---|
-| dulbq | 1.6c | 2026-12-26 05:10 UTC | OPEN |
-| core | 1.6c | 2026-12-26 04:40 UTC | PASS |
+| dulbq | 1.6c | 2026-12-26 17:52 UTC | OPEN |
+| core | 1.6c | 2026-12-26 16:35 UTC | PASS |
 
 The date is the time at which the run wrote its report. Each figure names its source:
 
@@ -96,7 +97,9 @@ together.
 | Integrator settling to 0.1%, 0.4 V rising step, wide | 33.79 | 44.94 | 72.04 | ns | at most 110 | met | extracted core in the filter |
 | Bias error after trim, both supply ends | 0.388 | 2.447, worst over vdd | 3.228 | % | at most 5 | met | extracted core |
 | Bias error at code 1000, before trim | -14.128 | 2.447, largest over vdd | 21.942 | % | no limit | reported | extracted core |
-| Trimmed bias drift, -40 to 85 C | -17.392 | -17.303, largest over vdd | -16.468 | % | no limit | reported | extracted core |
+| Trimmed bias drift, larger end of 27 to -40 C and 27 to 85 C | -17.392 | -17.303, largest over vdd | -16.468 | % | no limit | reported | extracted core |
+| Trimmed bias drift, 27 to -40 C | -17.392 | -17.303, largest over vdd | -16.468 | % | no limit | reported | extracted core |
+| Trimmed bias drift, 27 to 85 C | 13.73 | 14.361, largest over vdd | 14.448 | % | no limit | reported | extracted core |
 | Op-amp input offset, sigma of 30 samples | tt only | 1.7064 | tt only | mV | at most 5 | met | extracted core |
 | Supply power, corner tone, wide | tt only | 0.95596 | tt only | mW | at most 2.5 | met | extracted core in the filter |
 | Supply power, corner tone, narrow | tt only | 0.29607 | tt only | mW | at most 0.7 | met | extracted core in the filter |
@@ -212,7 +215,7 @@ row shows to be harmless (mode_change bench, the settle bench's circuit and step
 ## Drawn core
 
 The bias with its trim ladder and the op-amp are drawn in Magic and extracted. From the
-core run of 2026-12-26 04:40 UTC:
+core run of 2026-12-26 16:35 UTC:
 
 | Cell | Area (um2) | Extracted wiring (fF) | DRC | LVS |
 |---|---|---|---|---|
@@ -228,7 +231,7 @@ The response in both modes, from the model's sweep (model):
 ![Response over frequency, both modes, model](response.png)
 
 The corner tone at tt in the wide mode, from the dulbq run of
-2026-12-26 05:10 UTC (extracted core in the filter):
+2026-12-26 17:52 UTC (extracted core in the filter):
 
 ![Corner tone, tt, wide mode, extracted core in the filter](tone_tt_wide.png)
 
