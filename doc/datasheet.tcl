@@ -43,9 +43,9 @@ namespace eval sheet {
         flow_slack      {Control register, worst slack}
     }
 
-    # Rows that the characteristics table places right after another row: the project's own rows
-    # for each end of the drift stand beside the drift row of the specification.
-    variable follows {bias_drift_cold bias_drift bias_drift_hot bias_drift_cold}
+    # Rows that the characteristics table places right after another row of their configuration:
+    # the project's own rows for each end of the drift stand beside the specification's drift row.
+    variable beside {bias_drift {bias_drift_cold bias_drift_hot}}
 
     # Benches whose circuit is the bias and op-amps alone, and benches that hold the whole filter
     variable core_benches {opamp_ac offset startup trim}
@@ -540,32 +540,24 @@ proc sheet::met_word {row} {
     return $text
 }
 
-# The rows in their run's order, except that a row named in follows comes right after the row that
-# it follows in the same configuration, and its own followers after it.
+# The rows in their run's order, but each row named in beside right after its leading row
 proc sheet::placed {rows} {
-    variable follows
-    set leads {}
-    foreach row $rows {
-        set name [dict get $row name]
-        if {![dict exists $follows $name]} continue
-        set leader [dict get $follows $name]
-        foreach other $rows {
-            if {[dict get $other name] eq $leader && [dict get $other config] eq [dict get $row config]} {
-                dict lappend leads [dict get $row config]:$leader $row
-                break
-            }
-        }
-    }
-    set placed [concat {*}[dict values $leads]]
+    variable beside
+    set present [lmap row $rows {string cat [dict get $row config]:[dict get $row name]}]
     set order {}
     foreach row $rows {
-        if {$row in $placed} continue
-        set queue [list $row]
-        while {[llength $queue]} {
-            set queue [lassign $queue current]
-            lappend order $current
-            set key [dict get $current config]:[dict get $current name]
-            if {[dict exists $leads $key]} {set queue [concat [dict get $leads $key] $queue]}
+        set name [dict get $row name]
+        set config [dict get $row config]
+        set moved [lmap {leader names} $beside {
+            expr {$name in $names && "$config:$leader" in $present ? 1 : [continue]}
+        }]
+        if {[llength $moved]} continue
+        lappend order $row
+        if {![dict exists $beside $name]} continue
+        foreach follower [dict get $beside $name] {
+            lappend order {*}[lmap other $rows {
+                expr {[dict get $other name] eq $follower && [dict get $other config] eq $config ? $other : [continue]}
+            }]
         }
     }
     return $order

@@ -159,11 +159,11 @@ test sheet-placed-1 {each end of the drift follows the drift row, in its own con
     } {dict create config $config name $name}]
 } -result {{dulbq bias_trim} {dulbq bias_drift} {dulbq bias_drift_cold} {dulbq bias_drift_hot} {dulbq offset}}
 
-test sheet-placed-2 {a follower whose row is absent keeps its place} -body {
+test sheet-placed-2 {rows whose leading row is not in their configuration keep their places} -body {
     placed_names [lmap {config name} {
         dulbq bias_drift_hot dulbq bias_trim other bias_drift dulbq bias_drift_cold
     } {dict create config $config name $name}]
-} -result {{dulbq bias_trim} {other bias_drift} {dulbq bias_drift_cold} {dulbq bias_drift_hot}}
+} -result {{dulbq bias_drift_hot} {dulbq bias_trim} {other bias_drift} {dulbq bias_drift_cold}}
 
 test sheet-where-1 {a garbled place fails} -body {
     sheet::parse_where {narrow=0 tt} {values.csv line 2}
